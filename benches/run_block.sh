@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# Block run at one corner with plain ngspice
+set -euo pipefail
+corner=${1:?usage: run_block.sh CORNER DECK}
+deck=${2:?usage: run_block.sh CORNER DECK}
+root=$(cd "$(dirname "$0")/.." && pwd)
+name=$(basename "$deck" .spice)
+folder=$root/build/blocks/$name/$corner
+mkdir -p "$folder"
+
+# Assemble the corner header, the cell netlists and the deck
+{
+  head -n 1 "$root/$deck"
+  "$root/benches/header.sh" "$corner"
+  for cell in bias lna_core mixer bbuf; do echo ".include $root/build/netlist/$cell.spice"; done
+  tail -n +2 "$root/$deck" | sed -e "s|^\.include \([a-z]\)|.include $root/\1|" -e "s|\$ROOT|$root|g"
+} > "$folder/run.spice"
+
+echo "run $name at $corner in $folder"
+cd "$folder"
+ngspice -b run.spice > run.log 2>&1 || { tail -20 run.log >&2; echo "ngspice failed" >&2; exit 1; }
