@@ -44,7 +44,7 @@ def column(table, name):
 
 
 def tone(time, value, frequency, periods):
-    """Complex peak amplitude at frequency over the last whole periods of the record."""
+    """Complex peak amplitude at frequency over the last given number of its periods."""
     span = periods / frequency
     stop = time[-1]
     start = stop - span

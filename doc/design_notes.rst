@@ -113,4 +113,4 @@ Each bench was timed once at ss_cold with ``signoff sim``, all nine running toge
      - 3
      - 2
 
-The first whole ``signoff run signoff/umbrx.toml`` with the planted fault took 8 min 3 s of wall time and 44.6 CPU minutes on 8 cores.
+The whole ``signoff run signoff/umbrx.toml``, with the planted fault, took 7 min 34 s of wall time and 40.6 CPU minutes on 8 cores in ``.ci/run`` on a clean clone. It was not timed on 2 cores.
