@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while the chain was built, with its cause and the fix, and the run times that set each bench's time-out. Figures name the deck and corner that made them.
+These notes keep each design failure met while the chain was built, with its cause and the fix, and the run times that set each bench's time-out. A figure that names a deck or ``make`` target comes from that bench in this repository, and "signoff run" means ``signoff run signoff/umbrx.toml`` on the schematic netlists. The other figures come from block runs made at tt while each block was designed, which are not kept in the repository.
 
 Bias
 ----
@@ -72,7 +72,7 @@ Size of the wake-up record
 Weak points
 -----------
 
-The wake-up row is met with its least margin at ss_hot (862 ns against 1000 ns, signoff run). The slowest line there is the mixer's gate-bias reference, which settles through the switch-bias network. The LNA halves follow at 646 ns. The active current is 20.3 mA at tt against 22 mA (supply_active), 2.1 mA above the plan's budget, because the LNA takes 11.4 mA.
+The wake-up row is met with its least margin at ss_hot (862 ns against 1000 ns, signoff run). The slowest line there is the mixer's gate-bias reference, which settles through the switch-bias network. The LNA halves follow at 646 ns. At ss_cold the LNA settles 390 ns after en_rf (wakeup, signoff run), above the 350 ns at which the plan closes a switch across Rb for the first RF cycles, so that switch is the next step if the margin shrinks. The active current is 20.3 mA at tt against 22 mA (supply_active), 2.1 mA above the plan's budget, because the LNA takes 11.4 mA.
 
 Run times
 ---------

@@ -31,7 +31,7 @@ The plan of umbrx was read against its specification before design work started,
      - critical
      - A 20 uA replica and a Miller-multiplied gate capacitance put LNA settling at 1.0 to 2.2 us after en_rf, after ready.
      - Parallel load, Rb of 3 kohm and a replica fed by a dedicated reference line.
-     - wakeup.t_settle_ns with t_lna_p_ns and t_lna_n_ns in the signoff run. The switch across Rb was not needed, because LNA settling stays under 350 ns after en_rf at every corner.
+     - wakeup.t_settle_ns with t_lna_p_ns and t_lna_n_ns in the signoff run. LNA settling after en_rf is 274 ns at tt but 390 ns at ss_cold, above the 350 ns at which the plan adds a switch across Rb. The wake-up row is met at every corner (697 ns at ss_cold), so the switch is not built yet and stands in signoff/pending.
    * - R5
      - major
      - Millimetre-wide PMOS folding sources with 20 uA into their gate line take 200 to 1000 ns after en_rf.
