@@ -13,11 +13,16 @@ class MeasureError(Exception):
     pass
 
 
+def run_path(path):
+    """A relative path names a file in the run folder of the deck."""
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
 def read_table(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    # A relative path names a file in the run folder of the deck
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = run_path(path)
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -141,8 +146,7 @@ NOISE_PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbp
 
 def read_ascii_raw(path):
     """First plot of an ngspice ascii raw file, as {name: values}"""
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = run_path(path)
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()

@@ -127,11 +127,11 @@ class SettleTest(unittest.TestCase):
             measure.settle_time(time, value, 100e-6, 0.01, 10e-9)
 
 
-def wake_record(tau, names=("iref",), finals=(40e-6,), stuck=False):
+def wake_record(taus, names=("iref",), finals=(40e-6,), stuck=False):
     """Settled phase to 60 ns, power-down to a 1.1 us release, then an exponential rise"""
     time = np.linspace(0, 2.3e-6, 46001)
     columns = []
-    for final in finals:
+    for tau, final in zip(taus, finals):
         rise = 0.0 if stuck else final * (1 - np.exp(-np.clip(time - 1.1e-6, 0, None) / tau))
         columns.append(np.where(time <= 60e-9, final, np.where(time < 1.1e-6, 0.0, rise)))
     return write_table(["time", *names], [time, *[measure.running_integral(time, c) for c in columns]])
@@ -146,26 +146,19 @@ class WakeTest(unittest.TestCase):
     def test_known_settling(self):
         print("wake: tau 50 ns and 100 ns, the latest sets t_settle_ns")
         for order in ((50e-9, 100e-9), (100e-9, 50e-9)):
-            time = np.linspace(0, 2.3e-6, 46001)
-            columns = []
-            for tau, final in zip(order, (40e-6, 1.0)):
-                rise = final * (1 - np.exp(-np.clip(time - 1.1e-6, 0, None) / tau))
-                columns.append(np.where(time <= 60e-9, final, np.where(time < 1.1e-6, 0.0, rise)))
-            path = write_table(["time", "iref", "cm_bb_i"],
-                               [time, *[measure.running_integral(time, c) for c in columns]])
-            figures = self.run_settle(path)
+            figures = self.run_settle(wake_record(order, names=("iref", "cm_bb_i"), finals=(40e-6, 1.0)))
             self.assertAlmostEqual(figures["t_settle_ns"], 100 * math.log(100), delta=6)
             self.assertAlmostEqual(min(figures["t_iref_ns"], figures["t_cm_bb_i_ns"]), 50 * math.log(100), delta=6)
 
     def test_stuck_bias_fails(self):
         print("wake: a bias that never starts after the release fails")
         with self.assertRaises(measure.MeasureError):
-            self.run_settle(wake_record(50e-9, stuck=True))
+            self.run_settle(wake_record((50e-9,), stuck=True))
 
     def test_dead_settled_phase_fails(self):
         print("wake: a settled phase outside the design range fails")
         with self.assertRaises(measure.MeasureError):
-            self.run_settle(wake_record(50e-9, finals=(1e-9,)))
+            self.run_settle(wake_record((50e-9,), finals=(1e-9,)))
 
 
 def flat_record(name, level, stop=200e-9):
