@@ -11,7 +11,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build netlists rtl sim margins fnode test signoff check clean
+.PHONY: build netlists rtl sim margins fnode mismatch crossed test signoff check clean
 
 build: netlists rtl
 
@@ -46,6 +46,37 @@ fnode: build
 	  $(PYTHON) benches/measure.py ratio build/blocks/mixer_fnode/$(CORNER)/fnode_$${f}_* \
 	    --num switches --den gm --freq $$f --span 4e-9 --name fnode_split_db_$$f || exit 1; \
 	done
+
+# Mismatch away from tt, 30 fixed-seed samples each
+MISMATCH_RUNS := chain_if50:ss_hot chain_if50:ff_cold bias_startup:ss_cold bias_startup:ff_hot
+
+mismatch: build
+	@mkdir -p build/mismatch
+	@for run in $(MISMATCH_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  echo "signoff sim signoff/umbrx.toml $$bench --corner $$corner --samples 30"; \
+	  signoff sim signoff/umbrx.toml $$bench --corner $$corner --samples 30 > build/mismatch/$$bench.$$corner.log 2>&1 \
+	    || { tail -5 build/mismatch/$$bench.$$corner.log; exit 1; }; \
+	  grep -E "^($$bench|row) " build/mismatch/$$bench.$$corner.log; \
+	done
+
+# Shortest bench of each block at the corners that cross the locked ones
+CROSSED_CORNERS := ss_cold_hv ss_hot_hv ff_hot_lv ff_cold_lv ss_cold_rclow ss_hot_rclow \
+	ff_cold_rchigh ff_hot_rchigh sf_hot_lv fs_cold_lv
+CROSSED_BENCHES := bias_startup lna_match lna_noise lna_stability chain_if250 supply_pd
+
+crossed: build
+	@mkdir -p build/crossed
+	@failed=0; \
+	for corner in $(CROSSED_CORNERS); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    log=build/crossed/$$bench.$$corner.log; \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 > $$log 2>&1 || failed=1; \
+	    grep -E "^($$bench|row) " $$log || { echo "$$bench at $$corner printed no figures"; failed=1; }; \
+	  done; \
+	done; \
+	grep -l -E "^row .*(missed|not measured)" build/crossed/*.log && failed=1; \
+	exit $$failed
 
 test:
 	$(PYTHON) tests/test_measure.py

@@ -101,6 +101,9 @@ def main():
         path = os.path.join(folder, "margins.spice")
         with open(path, "w") as handle:
             handle.write(deck(corner))
+        # Bin multi-finger devices by their finger width, as sign-off runs do
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set ngbehavior=hsa\nset num_threads=1\n")
         run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
     if run.returncode != 0:
         print(run.stdout[-2000:], run.stderr[-2000:], file=sys.stderr)

@@ -130,6 +130,26 @@ def tail_mean(table, name, tail):
     return means[-1]
 
 
+def read_figure(path, name):
+    """Value of a 'name = number' line that a deck wrote with echo"""
+    path = run_path(path)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    values = [line.split("=", 1)[1] for line in lines if line.split("=", 1)[0].strip() == name]
+    if len(values) != 1:
+        raise MeasureError(f"{path} holds {len(values)} lines of {name}, not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasureError(f"{name} in {path} is not a number")
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} in {path} is not finite")
+    return value
+
+
 def parse_range(text):
     name, low, high = text.split(":")
     return name, float(low), float(high)
@@ -242,6 +262,8 @@ def cmd_settle(args):
         figures[f"t_{name}_ns"] = delay * 1e9
         worst = max(worst, delay)
     figures["t_settle_ns"] = worst * 1e9
+    if args.ready:
+        figures["ready_margin_ns"] = read_figure(args.ready, "t_ready_ns") - figures["t_settle_ns"]
     return figures
 
 
@@ -279,6 +301,7 @@ def main(argv=None):
     settle.add_argument("--tolerance", type=float, default=0.01)
     settle.add_argument("--check", action="append", default=[], metavar="NAME:LOW:HIGH",
                         help="design range of a settled value")
+    settle.add_argument("--ready", help="file holding t_ready_ns, for the margin of ready over settling")
     settle.set_defaults(run=cmd_settle)
 
     startup = commands.add_parser("startup", help="start-up cases against a separate settled run")

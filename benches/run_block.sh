@@ -16,6 +16,9 @@ mkdir -p "$folder"
   tail -n +2 "$root/$deck" | sed -e "s|^\.include \([a-z]\)|.include $root/\1|" -e "s|\$ROOT|$root|g"
 } > "$folder/run.spice"
 
+# Bin multi-finger devices by their finger width, as sign-off runs do
+printf 'set ngbehavior=hsa\nset num_threads=1\n' > "$folder/.spiceinit"
+
 echo "run $name at $corner in $folder"
 cd "$folder"
 ngspice -b run.spice > run.log 2>&1 || { tail -20 run.log >&2; echo "ngspice failed" >&2; exit 1; }

@@ -138,10 +138,34 @@ def wake_record(taus, names=("iref",), finals=(40e-6,), stuck=False):
 
 
 class WakeTest(unittest.TestCase):
-    def run_settle(self, path, check=("iref:15e-6:100e-6",)):
+    def run_settle(self, path, check=("iref:15e-6:100e-6",), ready=None):
         args = measure.argparse.Namespace(data=path, final_at=59e-9, release=1.1e-6, window=10.016e-9,
-                                          tolerance=0.01, check=list(check))
+                                          tolerance=0.01, check=list(check), ready=ready)
         return measure.cmd_settle(args)
+
+    def ready_file(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        return handle.name
+
+    def test_ready_margin_known(self):
+        print("wake: ready at 807 ns against settling at 100 ln 100 ns, margin of both signs")
+        record = wake_record((100e-9,))
+        figures = self.run_settle(record, ready=self.ready_file("t_ready_ns = 807\n"))
+        self.assertAlmostEqual(figures["ready_margin_ns"], 807 - 100 * math.log(100), delta=6)
+        figures = self.run_settle(record, ready=self.ready_file("t_ready_ns = 300\n"))
+        self.assertAlmostEqual(figures["ready_margin_ns"], 300 - 100 * math.log(100), delta=6)
+        self.assertLess(figures["ready_margin_ns"], 0)
+
+    def test_ready_missing_or_garbled_fails(self):
+        print("wake: a missing, empty, doubled or garbled ready record fails")
+        record = wake_record((50e-9,))
+        for ready in ("/nonexistent/ready.txt", self.ready_file(""),
+                      self.ready_file("t_ready_ns = 807\nt_ready_ns = 808\n"),
+                      self.ready_file("t_ready_ns = soon\n"), self.ready_file("t_ready_ns = nan\n")):
+            with self.assertRaises(measure.MeasureError):
+                self.run_settle(record, ready=ready)
 
     def test_known_settling(self):
         print("wake: tau 50 ns and 100 ns, the latest sets t_settle_ns")

@@ -137,12 +137,12 @@ C {devices/lab_pin.sym} 580 1390 0 0 {name=l77 lab=gp}
 C {devices/lab_pin.sym} 620 1420 0 1 {name=l78 lab=itail}
 C {devices/lab_pin.sym} 620 1390 0 1 {name=l79 lab=vdd}
 T {unit of M6} 580 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1390 0 0 {name=M7 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1390 0 0 {name=M7A L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1360 0 1 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 1180 1390 0 0 {name=l81 lab=gp}
 C {devices/lab_pin.sym} 1220 1420 0 1 {name=l82 lab=imix}
 C {devices/lab_pin.sym} 1220 1390 0 1 {name=l83 lab=vdd}
-T {0.5 x M3, 20 uA into the mixer gate bias} 1180 1305 0 0 0.2 0.2 {}
+T {unit of M7, five make 100 uA into the mixer gate bias} 1180 1305 0 0 0.2 0.2 {}
 T {Sinking outputs} -40 1790 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1950 0 0 {name=M21A L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1920 0 1 {name=l84 lab=vdd}
@@ -393,3 +393,27 @@ C {devices/capa.sym} 0 5190 0 0 {name=C9 m=1 value=20f}
 C {devices/lab_pin.sym} 0 5160 0 1 {name=l240 lab=en}
 C {devices/lab_pin.sym} 0 5220 0 1 {name=l241 lab=vss}
 T {wire load estimate} -20 5105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1390 0 0 {name=M7B L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1360 0 1 {name=l7bd lab=vdd}
+C {devices/lab_pin.sym} 1780 1390 0 0 {name=l7bg lab=gp}
+C {devices/lab_pin.sym} 1820 1420 0 1 {name=l7bo lab=imix}
+C {devices/lab_pin.sym} 1820 1390 0 1 {name=l7bb lab=vdd}
+T {unit of M7} 1780 1305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1390 0 0 {name=M7C L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1360 0 1 {name=l7cd lab=vdd}
+C {devices/lab_pin.sym} 2380 1390 0 0 {name=l7cg lab=gp}
+C {devices/lab_pin.sym} 2420 1420 0 1 {name=l7co lab=imix}
+C {devices/lab_pin.sym} 2420 1390 0 1 {name=l7cb lab=vdd}
+T {unit of M7} 2380 1305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1390 0 0 {name=M7D L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 1360 0 1 {name=l7dd lab=vdd}
+C {devices/lab_pin.sym} 2980 1390 0 0 {name=l7dg lab=gp}
+C {devices/lab_pin.sym} 3020 1420 0 1 {name=l7do lab=imix}
+C {devices/lab_pin.sym} 3020 1390 0 1 {name=l7db lab=vdd}
+T {unit of M7} 2980 1305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1390 0 0 {name=M7E L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 1360 0 1 {name=l7ed lab=vdd}
+C {devices/lab_pin.sym} 3580 1390 0 0 {name=l7eg lab=gp}
+C {devices/lab_pin.sym} 3620 1420 0 1 {name=l7eo lab=imix}
+C {devices/lab_pin.sym} 3620 1390 0 1 {name=l7eb lab=vdd}
+T {unit of M7} 3580 1305 0 0 0.2 0.2 {}

@@ -21,45 +21,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 120 0 0 {name=Cinp model=cap_mim_m3_1 W=25 L
 C {devices/lab_pin.sym} 0 90 0 1 {name=l4 lab=gp}
 C {devices/lab_pin.sym} 0 150 0 1 {name=l5 lab=inp}
 T {5 pF, part of the input match, bottom plate on the pad side} 40 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M1p L=0.15 W=400 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M1p L=0.15 W=240 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l6 lab=sp}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l7 lab=gp}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l9 lab=vss}
-T {gm near 68 mS at 5.5 mA, sets match and noise} 40 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M2p L=0.15 W=400 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {50 fingers of 4.8 um, small Cgs keeps the match over corners} 40 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=M2p L=0.15 W=240 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l10 lab=outp}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l12 lab=sp}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l13 lab=vss}
-T {same fingers as M1, shares its drain diffusion} 40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rfp W=5.73 L=9.3 model=res_high_po spiceprefix=X mult=1}
+T {same fingers as M1} 40 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rfp W=5.73 L=14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l14 lab=outp}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l15 lab=fp}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l16 lab=vss}
-T {600 ohm, wide for absolute accuracy, sets match and gain} 40 470 0 0 0.2 0.2 {}
+T {870 ohm, wide for absolute accuracy, sets match and gain} 40 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Cfp model=cap_mim_m3_1 W=13 L=13 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l18 lab=fp}
 T {1.35 pF, blocks DC so the gate bias comes from Rb} 40 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=Rlp W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=Rlp W=5.73 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l20 lab=outp}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l21 lab=vss}
-T {350 ohm in parallel with Ll, no gain below the band} 40 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 840 0 0 {name=Rbp W=0.69 L=5.25 model=res_high_po spiceprefix=X mult=1}
+T {640 ohm in parallel with Ll, no gain below the band} 40 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 840 0 0 {name=Rbp W=0.69 L=2.07 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l22 lab=iref}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l23 lab=gp}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l24 lab=vss}
-T {3 kohm, gate line settles in about 150 ns} 40 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 960 0 0 {name=Cwip m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l25 lab=inp}
-C {devices/lab_pin.sym} 0 990 0 1 {name=l26 lab=vss}
-T {wire load estimate, pad to core} 40 950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1080 0 0 {name=Cwop m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 1050 0 1 {name=l27 lab=outp}
-C {devices/lab_pin.sym} 0 1110 0 1 {name=l28 lab=vss}
-T {wire load estimate, core to mixer} 40 1070 0 0 0.2 0.2 {}
+T {1.5 kohm, gate line settles within 250 ns of en} 40 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=Rbln W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l29 lab=inn}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l30 lab=vss}
@@ -69,51 +61,43 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 120 0 0 {name=Cinn model=cap_mim_m3_1 W=25
 C {devices/lab_pin.sym} 400 90 0 1 {name=l32 lab=gn}
 C {devices/lab_pin.sym} 400 150 0 1 {name=l33 lab=inn}
 T {5 pF, part of the input match, bottom plate on the pad side} 440 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=M1n L=0.15 W=400 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=M1n L=0.15 W=240 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 210 0 1 {name=l34 lab=sn}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l35 lab=gn}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 420 240 0 1 {name=l37 lab=vss}
-T {gm near 68 mS at 5.5 mA, sets match and noise} 440 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=M2n L=0.15 W=400 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {50 fingers of 4.8 um, small Cgs keeps the match over corners} 440 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=M2n L=0.15 W=240 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l38 lab=outn}
 C {devices/lab_pin.sym} 380 360 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 420 390 0 1 {name=l40 lab=sn}
 C {devices/lab_pin.sym} 420 360 0 1 {name=l41 lab=vss}
-T {same fingers as M1, shares its drain diffusion} 440 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 480 0 0 {name=Rfn W=5.73 L=9.3 model=res_high_po spiceprefix=X mult=1}
+T {same fingers as M1} 440 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 480 0 0 {name=Rfn W=5.73 L=14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 450 0 1 {name=l42 lab=outn}
 C {devices/lab_pin.sym} 400 510 0 1 {name=l43 lab=fn}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l44 lab=vss}
-T {600 ohm, wide for absolute accuracy, sets match and gain} 440 470 0 0 0.2 0.2 {}
+T {870 ohm, wide for absolute accuracy, sets match and gain} 440 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=Cfn model=cap_mim_m3_1 W=13 L=13 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l45 lab=gn}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l46 lab=fn}
 T {1.35 pF, blocks DC so the gate bias comes from Rb} 440 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 720 0 0 {name=Rln W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 720 0 0 {name=Rln W=5.73 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 690 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 400 750 0 1 {name=l48 lab=outn}
 C {devices/lab_pin.sym} 380 720 0 0 {name=l49 lab=vss}
-T {350 ohm in parallel with Ll, no gain below the band} 440 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 840 0 0 {name=Rbn W=0.69 L=5.25 model=res_high_po spiceprefix=X mult=1}
+T {640 ohm in parallel with Ll, no gain below the band} 440 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 840 0 0 {name=Rbn W=0.69 L=2.07 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 810 0 1 {name=l50 lab=iref}
 C {devices/lab_pin.sym} 400 870 0 1 {name=l51 lab=gn}
 C {devices/lab_pin.sym} 380 840 0 0 {name=l52 lab=vss}
-T {3 kohm, gate line settles in about 150 ns} 440 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 960 0 0 {name=Cwin m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 930 0 1 {name=l53 lab=inn}
-C {devices/lab_pin.sym} 400 990 0 1 {name=l54 lab=vss}
-T {wire load estimate, pad to core} 440 950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1080 0 0 {name=Cwon m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 1050 0 1 {name=l55 lab=outn}
-C {devices/lab_pin.sym} 400 1110 0 1 {name=l56 lab=vss}
-T {wire load estimate, core to mixer} 440 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=Mr L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1.5 kohm, gate line settles within 250 ns of en} 440 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=Mr L=0.15 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 210 0 1 {name=l57 lab=iref}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l58 lab=iref}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l60 lab=vss}
-T {M1 replica, 1/50 of M1 with its finger width} 940 230 0 0 0.2 0.2 {}
+T {M1 replica, one of its 50 fingers} 940 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=Mc L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l61 lab=iref}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l62 lab=enb}

@@ -233,17 +233,17 @@ C {devices/lab_pin.sym} 3580 -300 0 0 {name=l122 lab=sw_bias}
 C {devices/lab_pin.sym} 3620 -270 0 1 {name=l123 lab=ifold}
 C {devices/lab_pin.sym} 3620 -300 0 1 {name=l124 lab=fold_rep}
 T {one switch at 100 uA, holds Mrf at the F-node Vds with the LO running} 3770 -325 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -100 0 0 {name=Mrb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -100 0 0 {name=Mrb L=0.15 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -130 0 1 {name=l125 lab=imix}
 C {devices/lab_pin.sym} 3580 -100 0 0 {name=l126 lab=imix}
 C {devices/lab_pin.sym} 3620 -70 0 1 {name=l127 lab=bias_mid}
 C {devices/lab_pin.sym} 3620 -100 0 1 {name=l128 lab=vss}
-T {gm copy at 20 uA, gate bias one Vgs above bias_mid} 3770 -125 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 100 0 0 {name=Rbias W=1 L=91.05 model=res_high_po spiceprefix=X mult=1}
+T {gm copy at 100 uA, gate bias one Vgs above bias_mid} 3770 -125 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 100 0 0 {name=Rbias W=1 L=17.27 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 70 0 1 {name=l129 lab=bias_mid}
 C {devices/lab_pin.sym} 3600 130 0 1 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 3580 100 0 0 {name=l131 lab=vss}
-T {30 kohm, tail node near 0.6 V} 3770 75 0 0 0.16 0.16 {}
+T {6 kohm, tail node near 0.6 V, gate line settles in about 30 ns} 3770 75 0 0 0.16 0.16 {}
 T {Switch gate bias} 4440 -1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -900 0 0 {name=Mdiv L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4520 -930 0 1 {name=l132 lab=vdd}
