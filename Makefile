@@ -13,7 +13,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: build netlists rtl sim margins fnode mismatch crossed test signoff check clean
 
-build: netlists rtl
+build: netlists rtl layout extract
+
+include layout/layout.mk
 
 netlists: $(NETLISTS)
 

@@ -15,7 +15,7 @@ vloin loin_src 0 sin(0 0.25 {flo} 0 0 270)
 vloqp loqp_src 0 sin(0 0.25 {flo} 0 0 180)
 vloqn loqn_src 0 sin(0 0.25 {flo} 0 0 0)
 
-.save i(vsupply) i(vbias) i(vlna) i(vmix) i(vbb)
+.save i(vsupply) i(vbias) i(vlna) i(vmix) i(vbb) v(bbip) v(bbin) v(bbqp) v(bbqn)
 
 .control
 set num_threads=1
@@ -31,6 +31,9 @@ meas tran idd_bias avg i(vbias) from=window_start to=11.13e-9
 meas tran idd_lna avg i(vlna) from=window_start to=11.13e-9
 meas tran idd_mix avg i(vmix) from=window_start to=11.13e-9
 meas tran idd_bb avg i(vbb) from=window_start to=11.13e-9
+let bb_cm = (v(bbip) + v(bbin) + v(bbqp) + v(bbqn))/4
+meas tran bb_cm_mean avg bb_cm from=window_start to=11.13e-9
+let bb_cm_v = bb_cm_mean
 let idd_ma = -idd*1e3
 let bias_ma = idd_bias*1e3
 let lna_ma = idd_lna*1e3
@@ -41,5 +44,6 @@ echo "idd_bias_ma = $&bias_ma"
 echo "idd_lna_ma = $&lna_ma"
 echo "idd_mix_ma = $&mix_ma"
 echo "idd_bb_ma = $&bb_ma"
+echo "bb_cm_v = $&bb_cm_v"
 .endc
 .end

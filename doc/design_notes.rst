@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while the chain was built, with its cause and the fix, and the run times that set each bench's time-out. A figure that names a deck or ``make`` target comes from that bench in this repository, and "signoff run" means ``signoff run signoff/umbrx.toml`` on the schematic netlists. The other figures come from block runs made at tt while each block was designed, which are not kept in the repository.
+These notes keep each design failure met while the chain was built, with its cause and the fix, and the run times that set each bench's time-out. A figure that names a deck or ``make`` target comes from that bench in this repository, and "signoff run" means ``signoff run signoff/umbrx.toml``, which simulates the LNA core from its extracted layout and the other blocks from their schematics. The other figures come from block runs made at tt while each block was designed, which are not kept in the repository.
 
 Bias
 ----
@@ -24,6 +24,12 @@ LNA
 First cut with high noise and a low input resistance
    With Rf = 300 ohm, Rl = 170 ohm and Cin = 2 pF, the LNA read 4.6 to 4.9 dB of noise figure at tt and 57 ohm of differential input resistance. The shunt pad capacitance and the bondwire transform the gate's resistance down, and M1's channel noise is larger in the kit's models than the long-channel estimate. Rf went to 600 ohm, Rl to 350 ohm and Cin to 5 pF, with 5.5 mA per side, which gives 3.5 dB (lna_noise, tt) and 4.6 dB (lna_noise, ss_hot). The gain from the port to the LNA output rose to 21 dB.
 
+Match and noise with the layout's parasitics
+   With the layout's estimated loads in the schematic (45 fF on each input from Cin's bottom plate, 17 fF on each Rf-Cf node, 30 fF on each gate), S11 read -6.8 dB at ss_cold with a 1.08 nH bondwire and the noise figure 4.90 dB at ss_hot. The pad and gate capacitances transform the gate's resistance down to about half of the 100 ohm source, and the gm spread of the short-channel M1 over corners (54 to 108 mS) swings the input reactance from capacitive to inductive. More LNA current or larger Rf and Rl moved each figure by tenths of a dB only. M1 and M2 now use 50 fingers of 4.8 um at the same current, with Rf at 870 ohm and Rl at 640 ohm, which gave -9.3 dB and 4.21 dB with the estimates (lna_match and lna_noise, signoff sim at each corner).
+
+LNA gate line
+   With Rb at 3 kohm the LNA halves settled 395 ns after en_rf at ss_cold (wakeup), above the 350 ns at which the plan adds a switch across Rb. Rb is now 1.5 kohm, which costs 0.08 dB of noise figure at ss_hot, and the extracted core settles 336 ns after en_rf there.
+
 Noise temperature of the source
    In this ngspice build, the resistor instance parameter temp sets the noise temperature to temp + 300.15 K instead of temp in degrees Celsius. The source resistors are therefore noiseless (noisy=0) and lna_noise adds the source's 290 K noise analytically from the input-referred noise.
 
@@ -39,6 +45,12 @@ Folding sources short of headroom
 F-node capacitance
    The F nodes carry 0.33 pF, above the 0.3 pF budget, and the current split lost 3.5 to 4.0 dB without a resonator. The lumped inductor between F+ and F- brings the loss to 2.2 to 2.4 dB (``make fnode``, tt).
 
+Gate-bias line after ready
+   The gm pair's gate-bias line took 20 uA into a diode and 30 kohm, which charged the two 2 pF coupling capacitors with a time constant near 130 ns. At ss_hot it settled 862 ns after wake, behind ready at 807 ns. The line now takes 100 uA from five bias units into a 5 um diode and 6 kohm, and settles 516 ns after wake at ss_hot (wakeup, signoff sim).
+
+Common-mode negative resistance
+   With the LNA core extracted, lna_stability read a common-mode mu of 0.98 at ss_hot between 14 and 40 GHz. In common mode the gm pair follows its gates into the shared tail, whose capacitance turns into negative resistance at the LNA output, and the layout's 50 fF between M2's drain and source strips takes away what margin the schematic had. A 50 ohm poly stopper in each gm gate raises the least mu to 1.13 (lna_stability, signoff run) for 1.1 dB of conversion gain.
+
 Divider current in power-down
    The switch-bias divider drew 22 uA with en low. An enable PMOS now sits at its top.
 
@@ -51,8 +63,32 @@ PMOS thresholds
 Follower bandwidth
    A 40 um follower gave -1.3 dB and a 670 MHz pole into 0.5 pF. It is now 120 um wide, for -1.0 dB and 1.1 GHz at tt.
 
+LNA core layout
+---------------
+
+Gate contacts over the generator's own
+   Gate straps that put contacts over the generator's own gate contacts gave 1176 Magic errors ("can't abut or partially overlap between subcells"). The generator contacts alternate gates at alternate ends, so the script now adds contacts only at the ends it leaves open.
+
+Metal under the via
+   Met1 drawn exactly the size of each via1 gave 1696 via.5a errors. It now extends 0.05 um past the via along each strip.
+
+Resistors read as generic poly
+   LVS saw every resistor as res_generic_po, because the GDS was written after ``drc style drc(full)``, which switches Magic to its DRC output style and drops the high-resistance implant. The script writes the layout before the DRC check.
+
+Junction areas in the merged extraction
+   Extracted through the hierarchy, one finger took the junction area of a whole net and the others none, and ngspice multiplies by M again, so a test showed 18 times the drain capacitance. layout/extract.tcl flattens the cell first. The merged and per-finger netlists then gave the same noise figure within 0.002 dB at every corner.
+
+Unconnected gate contacts
+   The gate contacts that the generator draws and the design leaves unused (the replica's bottom one, the clamp's and the inverter's) broke the met1 spacing and minimum-area rules. They are padded clear of the strips.
+
+Extraction facts
+   Magic counts the met4 over met3 overlap across each MIM's area on top of the capacitor, which adds 230 fF across each Cin and 68 fF across each Cf (about 5 %). It is kept, as signoff's own extraction keeps it. The merged netlist gives M1 and M2 as one device with M=50, so a mismatch sample draws one offset for all 50 fingers and overstates the mismatch between the LNA halves. The I/Q rows do not depend on it.
+
 Benches
 -------
+
+Block runs binned by total width
+   Plain ngspice picks a multi-finger device's model bin from its total width, and a 50-finger, 4.8 um device then carried 11 % more current at the same bias than 50 single fingers. signoff's runs set ``ngbehavior=hsa``, which bins by finger width. ``make margins`` and ``make fnode`` now set it too.
 
 Co-simulation in a second analysis
    A second analysis in a deck restarts the Icarus co-simulation with no ports, and the warning it prints voids a sign-off run. The wakeup bench is therefore one transient: both enables are held high for the first 60 ns, which gives the settled values, the macro then sits in power-down, and wake rises at 1.1 us.
@@ -72,12 +108,19 @@ Size of the wake-up record
 Weak points
 -----------
 
-The wake-up row is met with its least margin at ss_hot (862 ns against 1000 ns, signoff run). The slowest line there is the mixer's gate-bias reference, which settles through the switch-bias network. The LNA halves follow at 646 ns. At ss_cold the LNA settles 390 ns after en_rf (wakeup, signoff run), above the 350 ns at which the plan closes a switch across Rb for the first RF cycles, so that switch is the next step if the margin shrinks. The active current is 20.3 mA at tt against 22 mA (supply_active), 2.1 mA above the plan's budget, because the LNA takes 11.4 mA.
+The margin of ready over settling is least at ss_cold, 164 ns (signoff run), where the LNA halves settle 336 ns after en_rf, 14 ns under the 350 ns at which the plan adds a switch across Rb. The noise figure reads 4.42 dB at ss_hot on the extracted core, or about 4.56 dB with the gate-resistance estimate of 0.14 dB. The common-mode stability factor of 1.13 rests on the mixer's gate stoppers, and the mixer's layout will add parasitics that this figure does not hold yet. The active current is 19.9 mA at tt against 22 mA (supply_active, signoff run).
+
+Mismatch and crossed corners
+----------------------------
+
+``make mismatch`` (2026-12-20, extracted core, 30 fixed-seed samples each) gave a worst I/Q gain mismatch of 0.16 dB (sigma 0.043 dB) and phase error of 0.58 deg (sigma 0.16 deg) at ss_hot, and 0.10 dB (sigma 0.026 dB) and 0.21 deg (sigma 0.049 deg) at ff_cold. bias_startup started in every sample, with a worst error of 0.00005 % (sigma 0.00001 %) at ss_cold and 0.00013 % (sigma 0.00002 %) at ff_hot.
+
+``make crossed`` ran the shortest benches of each block at the ten corners of benches/crossed.toml twice: on the schematic netlists while the core was being drawn, before the gate stoppers, and on the extracted core with them. Nothing failed in either run. The least margins of the second run were S11 at -8.7 dB (ff, 1.98 V, 85 C, high resistance and capacitance), mu at 1.12 (ss, 1.62 V, -20 C, low resistance and capacitance) and the noise figure at 4.05 dB (ss, 1.98 V, 85 C).
 
 Run times
 ---------
 
-Each bench was timed once at ss_cold with ``signoff sim``, all nine running together on 8 cores. A bench's time-out (``minutes`` in signoff/umbrx.toml) is about three times its time, because a whole sign-off run shares the cores.
+Each bench was timed once at ss_cold with ``signoff sim`` on the extracted LNA core, all nine running together on 8 cores. The times include signoff's own start. A bench's time-out (``minutes`` in the configuration) is at least three times its time, because a whole sign-off run shares the cores. lna_core_noise belongs to signoff/lna_core.toml.
 
 .. list-table::
    :header-rows: 1
@@ -86,31 +129,34 @@ Each bench was timed once at ss_cold with ``signoff sim``, all nine running toge
      - Time at ss_cold (s)
      - minutes
    * - chain_if50
-     - 18
+     - 27
      - 4
    * - chain_if250
-     - 14
+     - 16
      - 4
    * - lna_noise
-     - 3
+     - 8
      - 2
    * - lna_match (three bondwires)
-     - 3
+     - 7
      - 2
-   * - lna_stability (three bondwires)
-     - 5
+   * - lna_stability (three bondwires, two modes)
+     - 10
      - 2
    * - bias_startup (five runs)
-     - 21
+     - 27
      - 4
    * - wakeup
-     - 352
+     - 369
      - 15
    * - supply_active
-     - 5
+     - 9
      - 2
    * - supply_pd
-     - 3
+     - 7
+     - 2
+   * - lna_core_noise
+     - 6
      - 2
 
-The whole ``signoff run signoff/umbrx.toml``, with the planted fault, took 7 min 34 s of wall time and 40.6 CPU minutes on 8 cores in ``.ci/run`` on a clean clone. It was not timed on 2 cores.
+On the schematic, before the core was drawn, wakeup took 352 s at ss_cold, so the merged extraction leaves the chain's run time nearly unchanged. A whole ``signoff run signoff/umbrx.toml`` with the planted fault took 9 min 29 s of wall time and 51.7 CPU minutes on 8 cores in the work tree, and ``signoff run signoff/lna_core.toml`` took 24 s. Neither was timed on 2 cores.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of umbrx was read against its specification before design work started, and each fault below was shown with a failing case. The table keeps the case, its severity, the fix now in the design and the bench or run that covers it. Runs named "signoff run" are ``signoff run signoff/umbrx.toml`` on the schematic netlists at all five corners. Findings R1 to R11 come from the first review of the plan, and C1 to C3 from a second reading of the plan and the specification.
+The plan of umbrx was read against its specification before design work started, and each fault below was shown with a failing case. The table keeps the case, its severity, the fix now in the design and the bench or run that covers it. Runs named "signoff run" are ``signoff run signoff/umbrx.toml`` at all five corners. Since the LNA core was drawn, that run simulates lna_core from the project's own extraction of its layout and the other blocks from their schematics. Findings R1 to R11 come from the first review of the plan, C1 to C3 from a second reading of the plan and the specification, and D1 to D7 from a review of the landed chain and of the plan for its layout.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of umbrx was read against its specification before design work started,
      - critical
      - A 20 uA replica and a Miller-multiplied gate capacitance put LNA settling at 1.0 to 2.2 us after en_rf, after ready.
      - Parallel load, Rb of 3 kohm and a replica fed by a dedicated reference line.
-     - wakeup.t_settle_ns with t_lna_p_ns and t_lna_n_ns in the signoff run. LNA settling after en_rf is 274 ns at tt but 390 ns at ss_cold, above the 350 ns at which the plan adds a switch across Rb. The wake-up row is met at every corner (697 ns at ss_cold), so the switch is not built yet and stands in signoff/pending.
+     - wakeup.t_settle_ns with t_lna_p_ns and t_lna_n_ns in the signoff run. With Rb at 1.5 kohm (D5) the extracted LNA settles 336 ns after en_rf at ss_cold, the slowest corner, under the 350 ns at which the plan adds a switch across Rb, so the switch is not built.
    * - R5
      - major
      - Millimetre-wide PMOS folding sources with 20 uA into their gate line take 200 to 1000 ns after en_rf.
@@ -82,3 +82,38 @@ The plan of umbrx was read against its specification before design work started,
      - A signed model gain error passes however low the model's gain is.
      - The model's error figures are to be the larger of the absolute model-to-transistor differences in I and Q, in dB.
      - Not built yet: the model and its bench stand in signoff/pending with this rule.
+   * - D1
+     - critical
+     - The layout's parasitics were not budgeted: about 45 fF on inp from Cin's bottom plate, 17 fF on fp and 30 fF on gp. With them in the schematic, S11 read -6.8 dB at ss_cold with 1.08 nH and the noise figure 4.90 dB at ss_hot.
+     - The estimates went into the schematic before drawing. M1 and M2 went from 100 fingers of 4 um to 50 fingers of 4.8 um at the same current, which halves the gate capacitance that pulls the input resistance down at the fast corners, and Rf and Rl went to 870 and 640 ohm. With the estimates, S11 read -9.3 dB and the noise figure 4.21 dB at their worst corners (lna_match and lna_noise, signoff sim at each corner).
+     - lna_match.s11_max_db and lna_noise.nf_max_db in the signoff run on the extracted core: -8.93 dB (ss_hot, 1.08 nH) and 4.42 dB (ss_hot).
+   * - D2
+     - critical
+     - signoff's own extraction keeps every finger as a device, so the chain would hold about 520 MOSFETs, chain_if50 would run about five times slower and wakeup would pass its time-out.
+     - The project's Magic extraction (layout/extract.tcl) merges parallel fingers and keeps every capacitor. umbrx.toml points lna_core's ``extracted`` key at it, and signoff checks that it matches the schematic. Merged and per-finger netlists gave the same noise figure within 0.002 dB at every corner (lna_core_noise).
+     - The timed signoff run (design notes): wakeup takes about the same time as on the schematic.
+   * - D3
+     - major
+     - Gate resistance is in neither the device models nor the capacitance-only extraction, and adds a noise factor of about 4 Rg / Rs.
+     - Every M1 and M2 gate is contacted at both ends. For 50 fingers of 4.8 um that gives about 2.6 ohm per side, worth 0.14 dB, found by adding that resistor to the schematic in a lna_noise run at ss_hot.
+     - lna_noise.nf_max_db on the extracted core, 4.42 dB at ss_hot, stays under 5 dB by more than the estimate. The README gives the estimate beside the figure.
+   * - D4
+     - major
+     - wakeup probed the LNA transistors inside lna_core, which the extraction renumbers, so the bench would stop with an error.
+     - spice/lna.spice holds 0 V ammeters in series with each load inductor and with the core's supply, which carries both Rl. Each half is its inductor current plus half the Rl current.
+     - wakeup in the signoff run on the extracted core (t_lna_p_ns, t_lna_n_ns).
+   * - D5
+     - major
+     - ready rose 807 ns after wake while the mixer's gate-bias line settled at 862 ns (ss_hot), so the ADC could sample before the chain had settled.
+     - The mixer's gate-bias line takes 100 uA from five bias units into a 5 um diode and 6 kohm, five times faster than before, and the LNA gate line Rb went from 3 to 1.5 kohm. wakeup prints ready_margin_ns, held at 0 or more at every corner by the project's own row ready_margin.
+     - wakeup.ready_margin_ns in the signoff run on the extracted core: 164 ns at ss_cold, the least over the corners.
+   * - D6
+     - major
+     - Mismatch was run at tt only, while the specification asks for corners and mismatch over 1.62 to 1.98 V and -20 to 85 C.
+     - ``make mismatch`` runs chain_if50 with 30 fixed-seed samples at ss_hot and ff_cold, and bias_startup with 30 at ss_cold and ff_hot.
+     - make mismatch, recorded in the design notes and the README.
+   * - D7
+     - major
+     - lna_stability drove the differential mode only, while the common-mode half circuit closes the same loop through the mixer's shared tail.
+     - lna_stability adds the common-mode two-port (both pads driven together, both outputs together) and mu_min is the least of both modes. On the extracted core the common mode read 0.98 at ss_hot, because the gm pair follows its input in common mode and its tail capacitance turns into negative resistance above 14 GHz. 50 ohm poly gate stoppers in the gm pair raise it to 1.13 for 1.1 dB of conversion gain.
+     - lna_stability.mu_min (with mu_dm_min and mu_cm_min) in the signoff run on the extracted core: 1.13 at ss_cold.

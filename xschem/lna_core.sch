@@ -51,7 +51,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 840 0 0 {name=Rbp W=0.69 L=2.07 model=res_hig
 C {devices/lab_pin.sym} 0 810 0 1 {name=l22 lab=iref}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l23 lab=gp}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l24 lab=vss}
-T {1.5 kohm, gate line settles within 250 ns of en} 40 830 0 0 0.2 0.2 {}
+T {1.5 kohm, faster gate line for 0.1 dB of noise} 40 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=Rbln W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l29 lab=inn}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l30 lab=vss}
@@ -91,7 +91,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 840 0 0 {name=Rbn W=0.69 L=2.07 model=res_h
 C {devices/lab_pin.sym} 400 810 0 1 {name=l50 lab=iref}
 C {devices/lab_pin.sym} 400 870 0 1 {name=l51 lab=gn}
 C {devices/lab_pin.sym} 380 840 0 0 {name=l52 lab=vss}
-T {1.5 kohm, gate line settles within 250 ns of en} 440 830 0 0 0.2 0.2 {}
+T {1.5 kohm, faster gate line for 0.1 dB of noise} 440 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=Mr L=0.15 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 210 0 1 {name=l57 lab=iref}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l58 lab=iref}

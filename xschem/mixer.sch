@@ -42,13 +42,13 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l10 lab=vss}
 T {10 kohm gate feed, 20 ns with Cinn} 170 -325 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=Mgp L=0.15 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l11 lab=fp}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l12 lab=gatep}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l12 lab=gatep_s}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l14 lab=vss}
 T {1.75 mA at 15 uA/um, gm near 27 mS} 170 -125 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=Mgn L=0.15 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l15 lab=fn}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l16 lab=gaten}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l16 lab=gaten_s}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l18 lab=vss}
 T {1.75 mA at 15 uA/um, gm near 27 mS} 170 75 0 0 0.16 0.16 {}
@@ -335,3 +335,10 @@ C {devices/capa.sym} 6000 900 0 0 {name=Cwbqn value=10f m=1 footprint=1206 devic
 C {devices/lab_pin.sym} 6000 870 0 1 {name=l180 lab=bbqn}
 C {devices/lab_pin.sym} 6000 930 0 1 {name=l181 lab=vss}
 T {estimate: output wire} 6170 875 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_generic_po.sym} -400 -1300 0 0 {name=Rsp W=2 L=2 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 -1330 0 1 {name=lsp1 lab=gatep}
+C {devices/lab_pin.sym} -400 -1270 0 1 {name=lsp2 lab=gatep_s}
+C {sky130_fd_pr/res_generic_po.sym} -400 -1100 0 0 {name=Rsn W=2 L=2 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 -1130 0 1 {name=lsn1 lab=gaten}
+C {devices/lab_pin.sym} -400 -1070 0 1 {name=lsn2 lab=gaten_s}
+T {50 ohm gate stoppers: the pair follows in common mode, and its shared tail would show the LNA a negative resistance above 14 GHz} -360 -1330 0 0 0.16 0.16 {}

@@ -14,36 +14,90 @@ umbrx is a receiver front-end hard macro in SKY130 for the UWB radio of a wirele
  umbrx_seq (48 MHz): wake --> en_bias --> 12 cycles --> en_rf --> 24 cycles --> ready
 ```
 
+## Ports
+
+| Signal | Direction | Level | Description |
+|---|---|---|---|
+| rfp, rfn | input | 0 V DC, coupled inside | RF from the package, 100 ohm differential source, 4.2 to 4.8 GHz |
+| loip, loin, loqp, loqn | input | 250 mV peak from 50 ohm each, coupled inside | quadrature LO at 4492.8 MHz, Q leading I by 90 degrees |
+| bbip, bbin, bbqp, bbqn | output | 1.00 to 1.13 V common mode | I and Q baseband into 0.5 pF each, pulled to vss while en_rf is low |
+| en_bias | input | 1.8 V CMOS | starts the bias block |
+| en_rf | input | 1.8 V CMOS | enables the LNA, the mixer and the buffers; no current flows without en_bias |
+| vdd_bias, vdd_lna, vdd_mix, vdd_bb | supply | 1.62 to 1.98 V | block supplies, joined outside the macro |
+| vss | supply | 0 V | common ground |
+
+The output common mode is bb_cm_v of supply_active (`signoff sim` at each corner on the extracted core): 1.02 V at tt, least 1.00 V at ff_cold and greatest 1.13 V at ff_hot. The sequencer umbrx_seq takes clk (48 MHz), rst_n, wake, cfg_write and cfg_bias_cycles[5:0], and drives en_bias, en_rf and ready.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/umbrx.toml` of 2026-12-19 on the schematic netlists (no layout is drawn yet), at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). The mismatch rows use 30 fixed-seed samples at tt.
+The figures come from two runs of 2026-12-20 at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). "Extracted core" is `signoff run signoff/umbrx.toml`, which simulates lna_core from the project's own extraction of its layout and the bias, the mixer and the buffers from their schematics. "Schematic" is `signoff run` on a copy of that configuration without lna_core's layout keys and without the planted fault, made in the build folder and not committed. The mismatch rows use 30 fixed-seed samples at tt.
 
-| Figure | Limit | Worst | Where | Status |
+| Figure | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Conversion gain at 50 MHz IF (chain_if50) | at least 18 dB | 28.7 dB | ff_hot | met |
-| Conversion gain at 250 MHz IF (chain_if250) | at least 15 dB | 27.8 dB | ff_hot | met |
-| LNA noise figure, 4.2 to 4.8 GHz (lna_noise) | at most 5 dB | 4.60 dB | ss_hot | met |
-| S11, bondwire 1.08 to 1.32 nH (lna_match) | at most -7 dB | -8.0 dB | ss_cold, 1.08 nH | met |
-| I/Q gain mismatch, 30 samples (chain_if50) | at most 0.5 dB | 0.15 dB | tt sample 10 | met |
-| I/Q phase error, 30 samples (chain_if50) | at most 3 deg | 0.30 deg | tt sample 25 | met |
-| Wake-up to every branch current and common mode within 1 % (wakeup) | at most 1000 ns | 862 ns | ss_hot | met |
-| Active supply current (supply_active) | at most 22 mA | 20.3 mA | tt | met |
-| Power-down supply current (supply_pd) | at most 5 uA | 0.12 uA | ff_hot | met |
-| LNA stability factor mu, 10 MHz to 20 GHz (lna_stability) | at least 1 | 1.22 | ss_hot | met |
-| Bias start-up error against the settled run (bias_startup) | at most 1 % | 0.001 % | ss_hot | met |
-| I/Q quadrature at every corner (chain_if50) | at most 3 deg | 0.04 deg | ss_cold | met |
+| Conversion gain at 50 MHz IF (chain_if50) | at least 18 dB | 29.4 dB, ff_hot | 30.2 dB, ff_hot | met |
+| Conversion gain at 250 MHz IF (chain_if250) | at least 15 dB | 28.5 dB, ff_hot | 29.3 dB, ff_hot | met |
+| LNA noise figure, 4.2 to 4.8 GHz (lna_noise) | at most 5 dB | 4.06 dB, ss_hot | 4.42 dB, ss_hot | met |
+| S11, bondwire 1.08 to 1.32 nH (lna_match) | at most -7 dB | -9.8 dB, ss_hot, 1.08 nH | -8.9 dB, ss_hot, 1.08 nH | met |
+| I/Q gain mismatch, 30 samples (chain_if50) | at most 0.5 dB | 0.17 dB | 0.13 dB | met |
+| I/Q phase error, 30 samples (chain_if50) | at most 3 deg | 0.22 deg | 0.38 deg | met |
+| Wake-up to every branch current and common mode within 1 % (wakeup) | at most 1000 ns | 628 ns, ss_cold | 643 ns, ss_cold | met |
+| Margin of ready over that settling (wakeup) | at least 0 ns | 179 ns, ss_cold | 164 ns, ss_cold | met |
+| Active supply current (supply_active) | at most 22 mA | 19.8 mA, tt | 19.9 mA, tt | met |
+| Power-down supply current (supply_pd) | at most 5 uA | 0.10 uA, ff_hot | 0.10 uA, ff_hot | met |
+| Conversion gain at tt (chain_if50) | at least 18 dB | 32.2 dB | 33.3 dB | met |
+| I/Q quadrature at every corner (chain_if50) | at most 3 deg | 0.08 deg, ss_hot | 0.05 deg, tt | met |
+| LNA stability factor mu, both modes, 10 MHz to 20 GHz (lna_stability) | at least 1 | 1.38, ss_hot | 1.13, ss_cold | met |
+| Bias start-up error against the settled run (bias_startup) | at most 1 % | 0.0004 %, ff_cold | 0.0003 %, ss_hot | met |
 | Model gain against transistors, sequencer logic and flow rows | | | | not built yet, listed in signoff/pending |
 
-The supply current at tt splits into 0.36 mA of bias, 11.37 mA of LNA, 5.74 mA of mixer and 2.86 mA of buffers (supply_active, same run). Every chain bench also prints the beta multiplier's reference current (iref_ua), so a run that settles in the bias's zero state shows at once.
+The noise figure leaves out the gates' resistance, which neither the device models nor the capacitance-only extraction hold. With every M1 and M2 gate contacted at both ends it is about 2.6 ohm per side, which adds an estimated 0.14 dB, so the extracted core's worst figure is about 4.56 dB. The schematic carries no wire loads, because the extraction replaces them. The ready margin is the project's own row, not a limit of the specification.
+
+The supply current at tt splits into 0.44 mA of bias, 10.83 mA of LNA, 5.74 mA of mixer and 2.86 mA of buffers (supply_active, extracted core). Every chain bench also prints the beta multiplier's reference current (iref_ua), so a run that settles in the bias's zero state shows at once.
+
+### Mismatch away from tt
+
+`make mismatch` runs 30 fixed-seed samples of chain_if50 at ss_hot and ff_cold and of bias_startup at ss_cold and ff_hot, on the extracted core. Its run of 2026-12-20 took 7 min 15 s on 8 cores.
+
+| Bench and corner | Figure | Worst of 30 | Sigma | Limit |
+|---|---|---|---|---|
+| chain_if50, ss_hot | I/Q gain mismatch | 0.16 dB | 0.043 dB | 0.5 dB |
+| chain_if50, ss_hot | I/Q phase error | 0.58 deg | 0.16 deg | 3 deg |
+| chain_if50, ff_cold | I/Q gain mismatch | 0.10 dB | 0.026 dB | 0.5 dB |
+| chain_if50, ff_cold | I/Q phase error | 0.21 deg | 0.049 deg | 3 deg |
+| bias_startup, ss_cold | start-up error | 0.00005 % | 0.00001 % | 1 % |
+| bias_startup, ff_hot | start-up error | 0.00013 % | 0.00002 % | 1 % |
+
+Every sample of the beta multiplier started, with its reference current between 23.4 and 30.6 uA at ss_cold and between 61.8 and 74.0 uA at ff_hot.
+
+### Crossed corners
+
+`make crossed` runs each block's shortest benches (bias_startup, lna_match, lna_noise, lna_stability, chain_if250 and supply_pd) once at ten corners that cross the locked ones, which benches/crossed.toml lists: slow devices at 1.98 V, fast devices at 1.62 V, slow devices with low resistance and capacitance, fast devices with high resistance and capacitance (each at -20 and 85 C), sf at 1.62 V and 85 C, and fs at 1.62 V and -20 C. Its run of 2026-12-20 on the extracted core met every row at every crossing, in 9 min 25 s.
+
+| Row | Limit | Worst at the crossings | Where |
+|---|---|---|---|
+| cg_if250 | at least 15 dB | 28.4 dB | ff, 1.62 V, 85 C |
+| lna_nf | at most 5 dB | 4.05 dB | ss, 1.98 V, 85 C |
+| s11 | at most -7 dB | -8.7 dB | ff, 1.98 V, 85 C, high resistance and capacitance |
+| lna_stable | at least 1 | 1.12 | ss, 1.62 V, -20 C, low resistance and capacitance |
+| bias_start | at most 1 % | 0.0002 % | ss, 1.98 V, 85 C |
+| idd_pd | at most 5 uA | 0.10 uA | ff, 1.98 V, 85 C, high resistance and capacitance |
+
+## LNA core layout
+
+![lna_core layout](doc/lna_core_layout.png)
+
+layout/lna_core.tcl draws lna_core in Magic with the kit's device generators. The p and n halves are mirror images about the centre line. Each half's M1 and M2 lie in one row of 4.8 um fingers with dummies at its ends, every gate is contacted at both ends, and the replica sits at the inner edge of the M1 arrays. Cin and Cf are 2 x 2 arrays of MIM units, and a substrate tap ring surrounds the transistors. The load inductors stay outside the cell, in spice/lna.spice. The core's area is 13873 um2 (lna_core.area_um2 of `signoff run signoff/lna_core.toml`), and that run passes DRC (the kit's KLayout deck and Magic's rules), LVS, extraction, a noise-figure row on the LNA alone and its planted layout fault.
+
+The chain is simulated from layout/extract.tcl's extraction, which merges parallel fingers and keeps every capacitor, because signoff's per-finger netlist would make the chain about five times slower. signoff checks that it matches the schematic.
 
 ## Commands
 
 ```
-make build     # netlists from xschem and the sequencer compiled for d_cosim
+make build     # netlists from xschem, the sequencer for d_cosim, the core's layout and its extraction
 make check     # what CI runs: build, the tests of the measurement code, and signoff run on every configuration
 ```
 
-`make sim` runs chain_if50 at tt and prints its figures. `make margins CORNER=ss_cold` prints the least Vds - Vdsat of each device group at the operating point, and `make fnode CORNER=tt` prints the mixer's F-node current split at 4.2, 4.5 and 4.8 GHz. `.ci/run` installs what the flow needs and runs `make check`.
+`make sim` runs chain_if50 at tt and prints its figures. `make margins CORNER=ss_cold` prints the least Vds - Vdsat of each device group at the operating point, and `make fnode CORNER=tt` prints the mixer's F-node current split at 4.2, 4.5 and 4.8 GHz. `make layout` draws the core, `make extract` extracts it, and `make layout-png` redraws the picture above. `make mismatch` and `make crossed` run the sets above, which CI does not run. `.ci/run` installs what the flow needs and runs `make check`.
 
 ## Tools
 
@@ -53,7 +107,9 @@ make check     # what CI runs: build, the tests of the measurement code, and sig
 | xschem | netlists of the leaf cells |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog 13 | the sequencer inside ngspice |
-| SKY130 PDK (sky130A under PDK_ROOT) | device models and xschem symbols |
+| Magic | the LNA core's layout and extraction |
+| KLayout's Python module | the layout picture |
+| SKY130 PDK (sky130A under PDK_ROOT) | device models, xschem symbols and Magic's device generators |
 | Python 3 with NumPy | the bench measurements and their tests |
 
 ## Layout of the repository
@@ -62,11 +118,12 @@ make check     # what CI runs: build, the tests of the measurement code, and sig
 |---|---|
 | xschem/ | leaf cells bias, lna_core, mixer and bbuf, with symbols |
 | spice/ | lna.spice (core plus load inductors) and umbrx.spice (the macro) |
+| layout/ | the LNA core's drawing, extraction and picture scripts |
 | rtl/ | the wake-up sequencer |
-| benches/ | ngspice decks, the package and fixture, measurement scripts |
-| signoff/ | the configuration, the locked limits and the pending list |
+| benches/ | ngspice decks, the package and fixture, measurement scripts, the crossed corners |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table and the layout picture |
 
 ## References
 
