@@ -159,4 +159,4 @@ Each bench was timed once at ss_cold with ``signoff sim`` on the extracted LNA c
      - 6
      - 2
 
-On the schematic, before the core was drawn, wakeup took 352 s at ss_cold, so the merged extraction leaves the chain's run time nearly unchanged. A whole ``signoff run signoff/umbrx.toml`` with the planted fault took 9 min 29 s of wall time and 51.7 CPU minutes on 8 cores in the work tree, and ``signoff run signoff/lna_core.toml`` took 24 s. Neither was timed on 2 cores.
+On the schematic, before the core was drawn, wakeup took 352 s at ss_cold, so the merged extraction leaves the chain's run time nearly unchanged. A whole ``signoff run signoff/umbrx.toml`` with the planted fault took 9 min 29 s of wall time and 51.7 CPU minutes on 8 cores in the work tree, and ``signoff run signoff/lna_core.toml`` took 24 s. The whole of ``.ci/run`` on a clean clone with an empty HOME, which builds the layout and runs both configurations, took 8 min 58 s of wall time and 47.4 CPU minutes on 8 cores. None of these was timed on 2 cores.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of umbrx was read against its specification before design work started, and each fault below was shown with a failing case. The table keeps the case, its severity, the fix now in the design and the bench or run that covers it. Runs named "signoff run" are ``signoff run signoff/umbrx.toml`` at all five corners. Since the LNA core was drawn, that run simulates lna_core from the project's own extraction of its layout and the other blocks from their schematics. Findings R1 to R11 come from the first review of the plan, C1 to C3 from a second reading of the plan and the specification, and D1 to D7 from a review of the landed chain and of the plan for its layout.
+The plan of umbrx was read against its specification before design work started, and each fault below was shown with a failing case. The table keeps the case, its severity, the fix now in the design and the bench or run that covers it. Runs named "signoff run" are ``signoff run signoff/umbrx.toml`` at all five corners. Since the LNA core was drawn, that run simulates lna_core from the project's own extraction of its layout and the other blocks from their schematics. Findings R1 to R11 come from the first review of the plan, C1 to C3 from a second reading of the plan and the specification, and D1 to D9 from a review of the landed chain and of the plans for its layout, the model and the logic.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,13 @@ The plan of umbrx was read against its specification before design work started,
      - lna_stability drove the differential mode only, while the common-mode half circuit closes the same loop through the mixer's shared tail.
      - lna_stability adds the common-mode two-port (both pads driven together, both outputs together) and mu_min is the least of both modes. On the extracted core the common mode read 0.98 at ss_hot, because the gm pair follows its input in common mode and its tail capacitance turns into negative resistance above 14 GHz. 50 ohm poly gate stoppers in the gm pair raise it to 1.13 for 1.1 dB of conversion gain.
      - lna_stability.mu_min (with mu_dm_min and mu_cm_min) in the signoff run on the extracted core: 1.13 at ss_cold.
+   * - D8
+     - major
+     - The model's parameters could not reach the logic testbench or the MCU team, because benches share no results, and the wake-up delay and state currents had no block run.
+     - An enable-step block run in the model bench, a parameter set of the logic testbench's own, and ``make model-params`` for the five corner files.
+     - Not built yet: the model, its bench and the logic testbench stand in signoff/pending.
+   * - D9
+     - minor
+     - The chain's two-tone IIP3 on transistors is about -20.6 dBm at tt, under the stretch row's -12 dBm, while the conversion gain has about 10 dB of surplus at its worst corner.
+     - Recorded by a two-tone run of the transistor chain (``make iip3``). No redesign is planned for it. D1's resize raised the LNA's gain by about 3 dB (lna_gain_min_db of lna_match), which can only lower the figure.
+     - Not built yet: ``make iip3`` and the model's iip3_dbm stand in signoff/pending (model, iip3_model).
