@@ -1,4 +1,4 @@
-# lna_core layout: drawing, merged extraction and plot
+# lna_core layout, extraction and plot
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
