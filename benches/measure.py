@@ -20,14 +20,20 @@ def run_path(path):
     return path
 
 
-def read_table(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_lines(path):
+    """The run folder's path of a file and its lines"""
     path = run_path(path)
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            return path, handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path, text = read_lines(path)
+    lines = [line.split() for line in text if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no data")
     names = lines[0]
@@ -132,12 +138,7 @@ def tail_mean(table, name, tail):
 
 def read_figure(path, name):
     """Value of a 'name = number' line that a deck wrote with echo"""
-    path = run_path(path)
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    path, lines = read_lines(path)
     values = [line.split("=", 1)[1] for line in lines if line.split("=", 1)[0].strip() == name]
     if len(values) != 1:
         raise MeasureError(f"{path} holds {len(values)} lines of {name}, not one")
@@ -166,12 +167,7 @@ NOISE_PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbp
 
 def read_ascii_raw(path):
     """First plot of an ngspice ascii raw file, as {name: values}"""
-    path = run_path(path)
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    path, lines = read_lines(path)
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
