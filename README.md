@@ -50,7 +50,7 @@ The figures come from two runs of 2026-12-20 at the five corners tt (1.8 V, 27 C
 | Bias start-up error against the settled run (bias_startup) | at most 1 % | 0.0004 %, ff_cold | 0.0003 %, ss_hot | met |
 | Model gain against transistors, sequencer logic and flow rows | | | | not built yet, listed in signoff/pending |
 
-The noise figure leaves out the gates' resistance, which neither the device models nor the capacitance-only extraction hold. With every M1 and M2 gate contacted at both ends it is about 2.6 ohm per side, which adds an estimated 0.14 dB, so the extracted core's worst figure is about 4.56 dB. The schematic carries no wire loads, because the extraction replaces them. The ready margin is the project's own row, not a limit of the specification.
+The noise figure leaves out the gates' resistance, which neither the device models nor the capacitance-only extraction hold. With every M1 and M2 gate contacted at both ends it is about 2.6 ohm per side. A lna_noise run at ss_hot (`signoff sim`, during design) with that resistor added in series with each M1 gate of the schematic read 0.14 dB more, so the extracted core's worst figure is about 4.56 dB. The schematic carries no wire loads, because the extraction replaces them. The ready margin is the project's own row, not a limit of the specification.
 
 The supply current at tt splits into 0.44 mA of bias, 10.83 mA of LNA, 5.74 mA of mixer and 2.86 mA of buffers (supply_active, extracted core). Every chain bench also prints the beta multiplier's reference current (iref_ua), so a run that settles in the bias's zero state shows at once.
 
