@@ -11,7 +11,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build netlists rtl sim margins fnode mismatch crossed test signoff check clean
+.PHONY: build netlists rtl sim margins fnode mismatch crossed model-params iip3 plots test signoff check clean
 
 build: netlists rtl layout extract
 
@@ -80,11 +80,44 @@ crossed: build
 	grep -l -E "^row .*(missed|not measured)" build/crossed/*.log && failed=1; \
 	exit $$failed
 
+# Model parameter files of every corner, for top-level simulation
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+model-params: build
+	@failed=0; pids=(); \
+	for corner in $(MODEL_CORNERS); do benches/model_corner.sh $$corner & pids+=($$!); done; \
+	for pid in "$${pids[@]}"; do wait $$pid || failed=1; done; \
+	exit $$failed
+
+# Two-tone test of the transistor chain at tt
+iip3: build
+	@mkdir -p build/iip3
+	signoff sim benches/iip3.toml chain_two_tone --corner tt > build/iip3/chain_two_tone.log 2>&1 \
+	  || { tail -5 build/iip3/chain_two_tone.log; exit 1; }
+	@grep -E "^chain_two_tone " build/iip3/chain_two_tone.log
+
+# Datasheet curves from runs at every corner
+PLOT_BENCHES := model lna_noise lna_match
+
+plots: build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	@mkdir -p build/plots
+	@for bench in $(PLOT_BENCHES); do \
+	  echo "signoff sim signoff/umbrx.toml $$bench"; \
+	  signoff sim signoff/umbrx.toml $$bench > build/plots/$$bench.log 2>&1 \
+	    || { tail -5 build/plots/$$bench.log; exit 1; }; \
+	done
+	$(PYTHON) doc/plots.py
+	$(MAKE) layout-png
+
 test:
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_margins.py
+	$(PYTHON) tests/test_model_params.py
+	$(PYTHON) tests/test_noise_dsb.py
 
 signoff: build
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

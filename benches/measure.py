@@ -180,11 +180,8 @@ def read_ascii_raw(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def noise_shares(plot):
-    """Share of the output noise power from each device, at the frequency of the largest input noise"""
-    total = column(plot, "onoise_spectrum")
-    worst = int(np.argmax(column(plot, "inoise_spectrum")))
-    shares = {}
+def device_noise(plot):
+    """(device, output noise) for each part that ngspice lists, named by its instance"""
     for name, value in plot.items():
         if not name.startswith(("onoise.", "onoise_")) or name == "onoise_spectrum" or name.endswith(NOISE_PARTS):
             continue
@@ -192,6 +189,15 @@ def noise_shares(plot):
         device = device.split(".msky130_fd_pr__")[0]
         for part in (".rbody", ".rhead"):
             device = device.removesuffix(part)
+        yield device, value
+
+
+def noise_shares(plot):
+    """Share of the output noise power from each device, at the frequency of the largest input noise"""
+    total = column(plot, "onoise_spectrum")
+    worst = int(np.argmax(column(plot, "inoise_spectrum")))
+    shares = {}
+    for device, value in device_noise(plot):
         shares[device] = shares.get(device, 0.0) + value[worst] ** 2 / total[worst] ** 2
     if abs(sum(shares.values()) - 1) > 0.05:
         raise MeasureError(f"device shares add up to {sum(shares.values()):.3f} of the output noise")
@@ -278,6 +284,19 @@ def cmd_ratio(args):
     return {args.name: 20 * math.log10(np.mean(ratios))}
 
 
+def run_command(parser, argv, label):
+    """Run the chosen command and print its figures; a measurement error exits 1 with no figure"""
+    args = parser.parse_args(argv)
+    try:
+        figures = args.run(args)
+    except MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -321,15 +340,7 @@ def main(argv=None):
     noise.add_argument("--top", type=int, default=12)
     noise.set_defaults(run=cmd_noise)
 
-    args = parser.parse_args(argv)
-    try:
-        figures = args.run(args)
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_command(parser, argv, "measure")
 
 
 if __name__ == "__main__":
