@@ -102,8 +102,61 @@ Zero state of the bias
 LO beside the 4.5 GHz test tone
    With the LO running, the 4.5 GHz point of the F-node split sits 7 MHz from the LO, and the switching currents swamp it. The F-node bench freezes the LO at six phases.
 
+Slack of each corner from the flow
+   The flow's metrics give only the worst slack over both corners. flow/run.sh hands the final report session a short hook that writes each corner's worst setup and hold slack, and fails unless the lower of them matches the flow's own figure within 1 ps.
+
 Size of the wake-up record
    Raw samples every 10 ps would have made a 70 MB file. The wakeup deck writes running integrals on a 0.5 ns grid, from which the centred means over 45 LO periods follow without aliasing the LO ripple.
+
+Model
+-----
+
+Brace expressions in behavioural sources
+   The compression deck first drove its source with ``cos(2*pi*{flo+fif}*time)`` in a B source. ngspice pastes the braces' value in as text without parentheses, so the expression read 2 pi flo + fif time and the test tone sat near DC. The deck now sets ``.param frf={flo+fif}`` and uses ``{frf}``.
+
+LNA response about the LO
+   The first model took the LNA as one resonance, K / (1 + j (f - offset) / bandwidth), fitted to the gain magnitude from LO - 250 MHz to LO + 250 MHz. At tt, ff_cold and ff_hot the extracted LNA's gain falls across the band with an inflection, and at ss_cold it rises from a dip, so the fit failed at three corners. The LNA is now a first-order section with a direct term, direct + resonant / (1 + j f / pole), fitted by Levy's method to the complex gain at 11 points. It is within 0.01 dB at every corner (model bench), and its slope across the channel reaches 1.1 dB from LO - 250 MHz to LO + 250 MHz at ff_cold.
+
+Ringing in the enable step
+   With the LO static and 1 ns steps, the trapezoidal method made the buffers' supply current alternate by 3 % from step to step after settling, so a plain 1 % test never passed. The enable step judges settling on centred means over 4 ns.
+
+Two-tone level of the model
+   With each tone at 0.2 of the IIP3 amplitude, the model's lower tone is compressed by 3 x 0.04, and the extrapolated IIP3 read 6 % low. The model bench drives each tone at 0.05 of the IIP3 amplitude, where the error is 0.4 %.
+
+Icarus limits
+   Icarus Verilog 13 rejects unpacked array parameters, a ``case`` on a string and an array element as the target of ``$value$plusargs``. The model looks each parameter name up in a function and reads plusargs into scalars.
+
+Model accuracy and linearity
+   The model's conversion gain is 0.13 to 0.21 dB above the transistor chain at 50 MHz IF and within 0.12 dB at 250 MHz IF at every corner (model bench, ``signoff sim signoff/umbrx.toml model``, 2026-12-20). The 50 MHz excess has the same sign at every corner. One difference between the two is that the LNA's parameters come from .ac with the LO static, while the chain runs with the LO switching. Its share of the excess was not measured.
+
+   ``make iip3`` ran a two-tone test of the transistor chain at tt on the extracted core, with tones at 50 and 60 MHz IF and the third-order product at 40 MHz. At -40 dBm of available power in each tone the IIP3 read -21.3 dBm at I and -21.6 dBm at Q, and at -35 dBm it read -21.5 dBm and -21.6 dBm. The model's two-tone IIP3 at tt, from its compression run, is -20.7 dBm (model bench), 0.9 dB above the transistors. Over the corners the model gives -21.5 dBm (ss_cold) to -20.1 dBm (ff_hot). The stretch row asks for -12 dBm. The gm pair of the mixer behind the LNA's 23 dB of gain limits the chain, and the conversion gain has about 12 dB of surplus at its worst corner, so the trade of gain for linearity is left to later work.
+
+Planted faults
+--------------
+
+Each planted fault is a patch that sign-off applies to a copy of the project, and each is a slip that a designer could make. The figures are from ``signoff run signoff/umbrx.toml`` of 2026-12-20, and the layout fault from ``signoff run signoff/lna_core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/bias_kick_polarity.patch
+     - the bias start-up kick switch takes en instead of its inverse
+     - bias_start: 100 % at every corner
+   * - tests/faults/mixer_load_decimal.patch
+     - the mixer loads Rm drawn 75.1 um long in place of 7.51 um
+     - cg_if250: -14.2 dB (ss_cold) to 5.4 dB over the corners
+   * - tests/faults/lna_core_cascode_gate.patch
+     - the cascode gate straps of M2 drawn 1 um too long, shorting each cascode gate to its input gate
+     - lvs of signoff/lna_core.toml
+   * - tests/faults/seq_rf_wait_short.patch
+     - the RF wait loaded with RF_CYCLES - 2, so ready comes 23 cycles after en_rf
+     - logic_bench: 28 failures
+
+The mixer fault also moves the model. ``signoff sim signoff/umbrx.toml model --corner tt`` on a patched copy of the work tree gave i_gain and q_gain of 0.046 against 3.18 without the patch (36.8 dB lower), baseband poles of 809 and 836 MHz against 455 and 458 MHz, idd_active_a of 16.2 mA against 19.7 mA and t_rf_s of 379 ns against 225 ns. The model still followed the faulty chain, within 0.10 dB at 50 MHz IF and 0.40 dB at 250 MHz IF (conversion gain of -2.7 dB and -3.6 dB).
 
 Weak points
 -----------
@@ -120,7 +173,7 @@ Mismatch and crossed corners
 Run times
 ---------
 
-Each bench was timed once at ss_cold with ``signoff sim`` on the extracted LNA core, all nine running together on 8 cores. The times include signoff's own start. A bench's time-out (``minutes`` in the configuration) is at least three times its time, because a whole sign-off run shares the cores. lna_core_noise belongs to signoff/lna_core.toml.
+Each bench of the chain was timed once at ss_cold with ``signoff sim`` on the extracted LNA core, the first nine running together on 8 cores and the rest while other runs shared the machine. The times include signoff's own start. A bench's time-out (``minutes`` in the configuration) is at least three times its time, because a whole sign-off run shares the cores. lna_core_noise belongs to signoff/lna_core.toml.
 
 .. list-table::
    :header-rows: 1
@@ -158,5 +211,22 @@ Each bench was timed once at ss_cold with ``signoff sim`` on the extracted LNA c
    * - lna_core_noise
      - 6
      - 2
+   * - chain_noise
+     - 37
+     - 4
+   * - model (block runs, chain_noise's deck, the model in Icarus and both chain runs)
+     - 178
+     - 12
+   * - logic_bench (no corner)
+     - 29
+     -
+   * - logic_reset (no corner)
+     - 2
+     -
+   * - flow (no corner, two threads)
+     - 180
+     - 8
 
 On the schematic, before the core was drawn, wakeup took 352 s at ss_cold, so the merged extraction leaves the chain's run time nearly unchanged. A whole ``signoff run signoff/umbrx.toml`` with the planted fault took 9 min 29 s of wall time and 51.7 CPU minutes on 8 cores in the work tree, and ``signoff run signoff/lna_core.toml`` took 24 s. The whole of ``.ci/run`` on a clean clone with an empty HOME, which builds the layout and runs both configurations, took 8 min 58 s of wall time and 47.4 CPU minutes on 8 cores. None of these was timed on 2 cores.
+
+With the model, chain_noise, logic and flow benches and three planted faults, ``signoff run signoff/umbrx.toml`` took 11 min 28 s of wall time and 78.9 CPU minutes on 8 cores in the work tree (2026-12-20), and ended SIGNOFF PASS. The model bench's ss_cold run spends about 78 s in its block runs, 38 s in chain_noise's deck, 11 s in Icarus and 41 s in the two chain runs.

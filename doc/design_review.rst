@@ -46,22 +46,22 @@ The plan of umbrx was read against its specification before design work started,
      - major
      - Headroom was checked at ss_cold only, while the constant-gm bias raises currents at hot corners.
      - The parallel load takes the DC drop off Rl. Headroom is listed at every corner.
-     - ``make margins CORNER=...`` at the operating point with the LO static; chain_if50 at ss_hot and ff_hot in the signoff run. The compression run needs the model and is not built yet.
+     - ``make margins CORNER=...`` at the operating point with the LO static; chain_if50 at ss_hot and ff_hot in the signoff run; the model bench's stepped-amplitude compression run at every corner, whose top level (40 mV of EMF) compresses the gain by 2.0 to 2.8 dB.
    * - R8
      - major
      - Wake-up with the LO running, a 100 us ramp with the LO running and the planted faults came to 145 to 285 CPU minutes.
-     - The LO is static in bias_startup and supply_pd, and in wakeup except 20 ns before en_rf. The fault aims at bias_startup.
-     - Each bench timed at ss_cold and the whole signoff run timed on 8 cores (design notes). A timed run on 2 cores was not made.
+     - The LO is static in bias_startup and supply_pd, and in wakeup except 20 ns before en_rf. The circuit faults aim at bias_startup and chain_if250, and the logic fault at logic_bench, none of them at a row with samples.
+     - Each bench timed at ss_cold and the whole signoff run timed on 8 cores (design notes): 11 min 28 s and 78.9 CPU minutes with the model, logic and flow benches and three faults. A timed run on 2 cores was not made.
    * - R9
      - minor
      - The sequencer latency, the count length and the cumulative outputs were ambiguous.
      - en_bias 3 to 4 edges after wake, BIAS for exactly cfg_bias_cycles (0 taken as 1), cumulative outputs.
-     - wakeup prints t_ready_ns (807 ns after wake at every corner). The testbench that sweeps the wake phase, counts 0, 1 and 63 and resets during RF is not built yet.
+     - wakeup prints t_ready_ns (807 ns after wake at every corner). logic_bench (tb/umbrx_seq_tb.sv) sweeps wake over eight clock phases, writes counts 0, 1, 12 and 63, writes during BIAS, drops wake in every state and resets during RF, and counts every edge in clock cycles: failures = 0 in the signoff run.
    * - R10
      - minor
      - Compression at -22 dBm gives an IIP3 of -12.4 dBm, under the stretch row.
      - Compression target of -21 dBm at tt.
-     - Needs the model's compression bench, not built yet.
+     - model.iip3_dbm at every corner (stretch row iip3_model): -20.1 to -21.5 dBm in the signoff run, under the stretch row. D9 gives the transistors' own figure.
    * - R11
      - minor
      - Narrow Rm heads give 0.25 dB of I/Q gain sigma. Wide PMOS sources at Vgs = 0 leak about 2.5 nA/um at ff_hot.
@@ -80,8 +80,8 @@ The plan of umbrx was read against its specification before design work started,
    * - C3
      - major
      - A signed model gain error passes however low the model's gain is.
-     - The model's error figures are to be the larger of the absolute model-to-transistor differences in I and Q, in dB.
-     - Not built yet: the model and its bench stand in signoff/pending with this rule.
+     - cg_err_if50_db and cg_err_if250_db of the model bench are each the larger of the absolute model-to-transistor differences in I and Q, in dB.
+     - tests/test_model_params.py checks the error with the model above and below the transistors in either channel, and a missing or garbled record. model_cg_if50 and model_cg_if250 in the signoff run: 0.21 dB (ss_cold) and 0.12 dB (ff_hot) at worst.
    * - D1
      - critical
      - The layout's parasitics were not budgeted: about 45 fF on inp from Cin's bottom plate, 17 fF on fp and 30 fF on gp. With them in the schematic, S11 read -6.8 dB at ss_cold with 1.08 nH and the noise figure 4.90 dB at ss_hot.
@@ -121,9 +121,9 @@ The plan of umbrx was read against its specification before design work started,
      - major
      - The model's parameters could not reach the logic testbench or the MCU team, because benches share no results, and the wake-up delay and state currents had no block run.
      - An enable-step block run in the model bench, a parameter set of the logic testbench's own, and ``make model-params`` for the five corner files.
-     - Not built yet: the model, its bench and the logic testbench stand in signoff/pending.
+     - The model bench's enable step (benches/model_enable.spice) gives idd_off_a, idd_bias_a, idd_active_a, t_bias_s and t_rf_s at every corner in the signoff run. logic_bench reads its own parameter set, tests/cases/logic_model_params.txt, and checks the model's gain after ready within 0.2 dB. ``make model-params`` writes build/model/umbrx_fe_CORNER.params for the five corners.
    * - D9
      - minor
      - The chain's two-tone IIP3 on transistors is about -20.6 dBm at tt, under the stretch row's -12 dBm, while the conversion gain has about 10 dB of surplus at its worst corner.
      - Recorded by a two-tone run of the transistor chain (``make iip3``). No redesign is planned for it. D1's resize raised the LNA's gain by about 3 dB (lna_gain_min_db of lna_match), which can only lower the figure.
-     - Not built yet: ``make iip3`` and the model's iip3_dbm stand in signoff/pending (model, iip3_model).
+     - ``make iip3`` at tt on the extracted core: -21.3 to -21.6 dBm at -40 and -35 dBm per tone. The model's iip3_dbm at tt is -20.7 dBm (model bench). Both are in the design notes.

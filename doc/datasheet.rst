@@ -1,0 +1,352 @@
+umbrx receiver front end
+========================
+
+umbrx is a receiver front-end hard macro in SKY130 for the UWB radio of a wireless microcontroller. It takes the differential antenna signal in the 4.2 to 4.8 GHz low band, IEEE 802.15.4z channel 3, and delivers I and Q baseband out to 250 MHz into the 0.5 pF sampling capacitors of the ADCs, with at least 18 dB of conversion gain. A resistive-feedback cascode LNA drives one RF transconductor whose current is shared by the I and Q switching quads of a folded Gilbert mixer. Source followers buffer the mixer loads, a beta-multiplier bias feeds every block, and a 48 MHz sequencer powers the macro up in a fixed order and tells the ADC when it may sample.
+
+Block diagram
+-------------
+
+::
+
+            package                     umbrx
+   rfp --Lb--+--+ LNA: Rbl, Cin,        +--> I quad --> Rm || Cm --> buffers --> bbip, bbin
+             Cpad  M1, M2 (gate at VDD),|
+   rfn --Lb--+--+ Rf + Cf, Rl || Ll --> gm pair --> F+, F- (PMOS folding sources)
+                                        |
+                                        +--> Q quad --> Rm || Cm --> buffers --> bbqp, bbqn
+                                             loip loin loqp loqn (AC coupled, 50 ohm)
+   bias: beta multiplier, start-up, power-down --> one reference line per block
+   umbrx_seq (48 MHz): wake --> en_bias --> cfg_bias_cycles --> en_rf --> 24 cycles --> ready
+
+The load inductors Ll are outside the LNA core cell. The bondwires and pads belong to the package.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - rfp, rfn
+     - input
+     - RF input from the pads, 100 ohm differential, AC coupled inside
+   * - loip, loin, loqp, loqn
+     - input
+     - quadrature LO at 4492.8 MHz, 250 mV peak from 50 ohm each, Q leading I by 90 degrees, AC coupled inside
+   * - bbip, bbin, bbqp, bbqn
+     - output
+     - I and Q baseband into 0.5 pF each, pulled to vss while en_rf is low
+   * - en_bias
+     - input
+     - 1.8 V CMOS, starts the bias block
+   * - en_rf
+     - input
+     - 1.8 V CMOS, enables the LNA, the mixer and the buffers. No current flows without en_bias.
+   * - vdd_bias, vdd_lna, vdd_mix, vdd_bb
+     - supply
+     - block supplies, to be joined outside the macro
+   * - vss
+     - supply
+     - common ground
+
+The sequencer umbrx_seq is delivered as synthesisable SystemVerilog (rtl/umbrx_seq.sv) and drives en_bias and en_rf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Sequencer pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 48 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low, clears every output at once
+   * - wake
+     - input
+     - power-up request, asynchronous, through a two-flop synchroniser
+   * - cfg_write, cfg_bias_cycles[5:0]
+     - input
+     - load the bias wait register on a clock edge with cfg_write high
+   * - en_bias, en_rf, ready
+     - output
+     - registered enables and the ADC's ready flag, cumulative (en_rf implies en_bias, ready implies both)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply, every vdd pin
+     - 1.62 to 1.98 V
+     - one supply, split into four pins
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - RF input
+     - 4.2 to 4.8 GHz
+     - 100 ohm differential source
+   * - Bondwire and pad
+     - 1.2 nH plus or minus 10 %, 200 fF
+     - Q of 30 at 4.5 GHz
+   * - LO
+     - 4492.8 MHz, 250 mV peak
+     - from 50 ohm on each of four pins
+   * - Load on each baseband output
+     - 0.5 pF
+     - the ADC's sampling capacitor
+   * - Sequencer clock
+     - 48 MHz
+     -
+
+Corners used for every figure below: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high resistance and capacitance), ss_hot (1.62 V, 85 C, high resistance and capacitance), ff_cold (1.98 V, -20 C, low resistance and capacitance) and ff_hot (1.98 V, 85 C, low resistance and capacitance).
+
+Power states and wake-up
+------------------------
+
+The macro has three power states, set by en_bias and en_rf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 58
+
+   * - State
+     - en_bias
+     - en_rf
+     - Behaviour
+   * - off
+     - 0
+     - any
+     - every bias line clamped, every block off, outputs at vss
+   * - bias
+     - 1
+     - 0
+     - beta multiplier and its reference lines running, RF blocks off, outputs at vss
+   * - active
+     - 1
+     - 1
+     - whole chain running
+
+You start the macro by raising wake. The sequencer raises en_bias 3 to 4 clock edges later, holds the bias state for exactly cfg_bias_cycles cycles (a value of 0 is taken as 1), raises en_rf, and raises ready 24 cycles after en_rf. At the reset value of 12 cycles, ready rises 39 to 40 clock edges after wake (807 ns in the wakeup bench). When wake falls, every output falls 3 to 4 edges later, from any state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 14 50
+
+   * - Register
+     - Width
+     - Reset
+     - Function
+   * - cfg_bias_cycles
+     - 6
+     - 12
+     - clock cycles of the bias state before en_rf. It is written with cfg_write and sampled on entry to the bias state, so a write never changes a wait in progress.
+
+The chain settles within 1 % of its final branch currents and output common modes before ready rises, at every corner: the worst settling time after wake is 643 ns (ss_cold) against a ready time of 807 ns, a margin of 164 ns. These figures hold at the reset count of 12, the only count at which the chain's settling is simulated. The bias block's own supply current settles within 172 ns of en_bias at every corner (ss_hot, t_bias_s of the model bench), so a count below 9 starts the RF blocks on a bias that is still moving.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless the table says otherwise. "Extracted core" means that run simulates the LNA core from the extraction of its layout and the bias, mixer and buffers from their schematics, with the load inductors, package and sources as lumped models. "Model" means the real-number model with the parameters that the model bench draws from block runs at the same corner. Min and max are over the five corners, and typ is tt. The corner of each extreme is in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 10 9 10 7 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Conversion gain, 50 MHz IF
+     - lower of I and Q (chain_if50)
+     - 30.2 (ff_hot)
+     - 33.3
+     - 34.4 (ff_cold)
+     - dB
+     - extracted core
+   * - Conversion gain, 250 MHz IF
+     - lower of I and Q (chain_if250)
+     - 29.3 (ff_hot)
+     - 32.1
+     - 33.4 (ff_cold)
+     - dB
+     - extracted core
+   * - LNA gain, port to LNA output
+     - least over 4.2 to 4.8 GHz, 1.2 nH (lna_match)
+     - 22.4 (ss_cold)
+     - 23.4
+     - 24.1 (ff_cold)
+     - dB
+     - extracted core
+   * - LNA noise figure
+     - worst over 4.2 to 4.8 GHz (lna_noise)
+     - 2.23 (ff_cold)
+     - 3.39
+     - 4.42 (ss_hot)
+     - dB
+     - extracted core
+   * - Chain noise figure, double sideband, estimate
+     - 50 MHz IF, .noise at frozen LO phases (chain_noise)
+     - 3.04 (ff_cold)
+     - 4.32
+     - 5.49 (ss_hot)
+     - dB
+     - extracted core
+   * - S11
+     - worst over 4.2 to 4.8 GHz and 1.08 to 1.32 nH (lna_match)
+     -
+     - -9.97
+     - -8.93 (ss_hot)
+     - dB
+     - extracted core
+   * - I/Q gain mismatch
+     - 50 MHz IF, worst of 30 mismatch samples at tt (chain_if50)
+     -
+     -
+     - 0.13
+     - dB
+     - extracted core
+   * - I/Q phase error
+     - 50 MHz IF, worst of 30 mismatch samples at tt (chain_if50)
+     -
+     -
+     - 0.38
+     - deg
+     - extracted core
+   * - IIP3, two tones
+     - 50 and 60 MHz IF, available power of each tone (model bench)
+     - -21.5 (ss_cold)
+     - -20.7
+     - -20.1 (ff_hot)
+     - dBm
+     - model
+   * - IIP3, two tones
+     - as above, tt only (``make iip3``)
+     -
+     - -21.6
+     -
+     - dBm
+     - extracted core
+   * - Stability factor mu
+     - least of both modes, 10 MHz to 20 GHz (lna_stability)
+     - 1.13 (ss_cold)
+     - 1.15
+     - 1.23 (ff_hot)
+     -
+     - extracted core
+   * - Wake-up time
+     - wake to every branch current and common mode within 1 % (wakeup)
+     - 454 (ff_hot)
+     - 532
+     - 643 (ss_cold)
+     - ns
+     - extracted core
+   * - Margin of ready over wake-up
+     - ready rises 807 ns after wake at every corner (wakeup)
+     - 164 (ss_cold)
+     - 275
+     - 353 (ff_hot)
+     - ns
+     - extracted core
+   * - Active supply current
+     - LO running (supply_active), tt only
+     -
+     - 19.9
+     -
+     - mA
+     - extracted core
+   * - Active supply current
+     - LO static (model bench, idd_active_a)
+     - 12.0 (ss_cold)
+     - 19.7
+     - 35.6 (ff_hot)
+     - mA
+     - extracted core
+   * - Bias-state supply current
+     - en_bias high, en_rf low (model bench, idd_bias_a)
+     - 0.41 (ss_cold)
+     - 0.63
+     - 1.05 (ff_hot)
+     - mA
+     - extracted core
+   * - Power-down supply current
+     - 1.98 V, 85 C, ff (supply_pd)
+     -
+     -
+     - 0.10
+     - uA
+     - extracted core
+   * - Output common mode
+     - en_rf high (supply_active, ``signoff sim`` at each corner)
+     - 1.00 (ff_cold)
+     - 1.02
+     - 1.13 (ff_hot)
+     - V
+     - extracted core
+   * - Model conversion gain error
+     - larger of I and Q, 50 MHz IF (model bench)
+     - 0.13 (ff_hot)
+     - 0.17
+     - 0.21 (ss_cold)
+     - dB
+     - model against extracted core
+   * - Model conversion gain error
+     - larger of I and Q, 250 MHz IF (model bench)
+     - 0.02 (tt)
+     - 0.02
+     - 0.12 (ff_hot)
+     - dB
+     - model against extracted core
+   * - LNA core area
+     - lna_core.area_um2 of ``signoff run signoff/lna_core.toml``
+     -
+     - 13873
+     -
+     - um2
+     - layout
+
+The active current is bounded at tt only. The constant-gm bias raises every branch current at the hot and fast corners, which is why the ff_hot current is nearly three times that of ss_cold. The noise figures leave out the gates' resistance, which neither the device models nor the extraction hold. It is about 2.6 ohm per side and adds about 0.14 dB at ss_hot (a lna_noise run with that resistor added). The stretch target of -12 dBm for IIP3 is not met. The mixer's gm pair limits the chain, and no trade of the gain surplus for linearity has been made.
+
+The sequencer meets timing with 1.389 ns of setup slack at the slow corner and 0.159 ns of hold slack at the fast corner, with a 5 % derate and no routing violation (flow bench, OpenROAD-flow-scripts on sky130hd).
+
+Typical curves
+--------------
+
+The curves are drawn by doc/plots.py (``make plots``) from ``signoff sim`` runs of the model, lna_noise and lna_match benches at every corner, which give the same figures as the signoff run.
+
+.. image:: conversion_gain.png
+
+Conversion gain of the I channel against IF, for RF above the LO. The lines are the model's gain equation with each corner's parameters, and the circles are the transistor chain at 50 and 250 MHz IF.
+
+.. image:: noise_match.png
+
+LNA noise figure and S11 against frequency at each corner, extracted core, with the nominal 1.2 nH bondwire.
+
+.. image:: wakeup_currents.png
+
+Supply current of each block after en_bias (20 ns) and en_rf (270 ns) at tt, with the LO static (the model bench's enable step on the extracted core). With the LO running, as in the wakeup bench, the chain settles within 1 % of its final values 532 ns after wake at tt.
+
+Simulation model
+----------------
+
+model/umbrx_fe.sv is a real-number SystemVerilog model of the macro for top-level simulation in Icarus Verilog. It takes the RF port voltage as its complex envelope about the LO, en_bias and en_rf, and gives the differential I and Q baseband voltages and the supply current. The README lists its ports and parameters, shows an instantiation and tells you how to make the parameter file of each corner with ``make model-params``. Its conversion gain is within 0.21 dB of the transistors at both IFs at every corner (table above). Its noise comes from the double-sideband estimate, and its IIP3 from a stepped-amplitude compression run, so treat both as estimates.
+
+Layout
+------
+
+.. image:: lna_core_layout.png
+
+The LNA core is drawn in Magic (layout/lna_core.tcl) and covers 13873 um2. Its halves are mirror images about the centre line, each M1 and M2 row has dummies at its ends, every gate is contacted at both ends, and a substrate tap ring surrounds the transistors. ``signoff run signoff/lna_core.toml`` passes DRC (the PDK's KLayout deck and Magic's rules) and LVS. The load inductors stay outside the cell, and the mixer, buffers and bias are not drawn yet.

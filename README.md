@@ -30,7 +30,7 @@ The output common mode is bb_cm_v of supply_active (`signoff sim` at each corner
 
 ## Results
 
-The figures come from two runs of 2026-12-20 at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). "Extracted core" is `signoff run signoff/umbrx.toml`, which simulates lna_core from the project's own extraction of its layout and the bias, the mixer and the buffers from their schematics. "Schematic" is `signoff run` on a copy of that configuration without lna_core's layout keys and without the planted fault, made in the build folder and not committed. The mismatch rows use 30 fixed-seed samples at tt.
+The figures come from two runs of 2026-12-20 at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). "Extracted core" is `signoff run signoff/umbrx.toml`, which simulates lna_core from the project's own extraction of its layout and the bias, the mixer and the buffers from their schematics. "Schematic" is `signoff run` on a copy of that configuration without lna_core's layout keys and without the planted faults, made in the build folder and not committed, before the model, logic and flow benches existed. Those rows have a figure from the extracted-core run only. The mismatch rows use 30 fixed-seed samples at tt. The last `signoff run signoff/umbrx.toml` in the work tree (2026-12-20) ended SIGNOFF PASS and caught all three of its planted faults.
 
 | Figure | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
@@ -48,7 +48,15 @@ The figures come from two runs of 2026-12-20 at the five corners tt (1.8 V, 27 C
 | I/Q quadrature at every corner (chain_if50) | at most 3 deg | 0.08 deg, ss_hot | 0.05 deg, tt | met |
 | LNA stability factor mu, both modes, 10 MHz to 20 GHz (lna_stability) | at least 1 | 1.38, ss_hot | 1.13, ss_cold | met |
 | Bias start-up error against the settled run (bias_startup) | at most 1 % | 0.0004 %, ff_cold | 0.0003 %, ss_hot | met |
-| Model gain against transistors, sequencer logic and flow rows | | | | not built yet, listed in signoff/pending |
+| Model gain error at 50 MHz IF, larger of I and Q (model) | at most 1 dB | | 0.21 dB, ss_cold | met |
+| Model gain error at 250 MHz IF, larger of I and Q (model) | at most 1 dB | | 0.12 dB, ff_hot | met |
+| Sequencer testbench, failed checks (logic_bench) | 0 | | 0 | met |
+| Sequencer outputs unknown after reset (logic_reset) | 0 | | 0 | met |
+| Sequencer setup slack, slow corner, 5 % derate (flow) | at least 0 ns | | 1.389 ns | met |
+| Sequencer hold slack, fast corner, 5 % derate (flow) | at least 0 ns | | 0.159 ns | met |
+| Sequencer routing violations (flow) | 0 | | 0 | met |
+| Stretch: chain IIP3 on the model (model) | at least -12 dBm | | -21.5 dBm, ss_cold | not met, gates nothing |
+| Stretch: double-sideband chain noise figure, estimate (chain_noise) | at most 8 dB | | 5.49 dB, ss_hot | met, gates nothing |
 
 The noise figure leaves out the gates' resistance, which neither the device models nor the capacitance-only extraction hold. With every M1 and M2 gate contacted at both ends it is about 2.6 ohm per side. A lna_noise run at ss_hot (`signoff sim`, during design) with that resistor added in series with each M1 gate of the schematic read 0.14 dB more, so the extracted core's worst figure is about 4.56 dB. The schematic carries no wire loads, because the extraction replaces them. The ready margin is the project's own row, not a limit of the specification.
 
@@ -82,6 +90,41 @@ Every sample of the beta multiplier started, with its reference current between 
 | bias_start | at most 1 % | 0.0002 % | ss, 1.98 V, 85 C |
 | idd_pd | at most 5 uA | 0.10 uA | ff, 1.98 V, 85 C, high resistance and capacitance |
 
+## Real-number model
+
+model/umbrx_fe.sv is a real-number SystemVerilog model of the whole front end for the MCU's top-level simulations in Icarus Verilog (`iverilog -g2012`). It takes the RF port voltage as its complex envelope about the LO, so the top level runs at baseband rates, and it gives the differential I and Q baseband voltages and the supply current as reals. It models the LNA's gain and its slope across the band, a third-order term set by IIP3, added noise from a seeded generator, the I/Q gain and phase errors, one baseband pole in each channel, the three power states with their currents, and the wake-up delay.
+
+| Port | Direction | Type | Description |
+|---|---|---|---|
+| rf_i, rf_q | input | real, V | envelope of the differential port voltage, v_port(t) = Re{(rf_i + j rf_q) exp(j 2 pi f_LO t)} with f_LO = 4492.8 MHz |
+| en_bias, en_rf | input | logic | the sequencer's enables, as on the macro |
+| bb_i, bb_q | output | real, V | differential I and Q baseband (bbip - bbin, bbqp - bbqn), 0 while en_bias and en_rf are not both high |
+| idd | output | real, A | total supply current of the macro |
+
+A tone at f_LO + f_IF is rf_i = A cos(2 pi f_IF t), rf_q = A sin(2 pi f_IF t), and I then leads Q by 90 degrees, as on the macro. The model runs on its own 50 ps step (parameter STEP_NS), samples its inputs once a step and holds its outputs between steps. Its parameters come from a text file, one name and value per line, named by the plusarg `+umbrx_params=FILE` or the parameter PARAM_FILE. A missing, repeated or unknown name stops the simulation. `+umbrx_noise_scale=0` turns the noise off, and the parameter SEED sets the noise generator's seed.
+
+`make model-params` writes one file for each corner, build/model/umbrx_fe_tt.params, umbrx_fe_ss_cold.params, umbrx_fe_ss_hot.params, umbrx_fe_ff_cold.params and umbrx_fe_ff_hot.params. Each comes from the block runs of the model bench at that corner on the extracted LNA core: the LNA from the port to its output with the mixer as its load (.ac from 4242.8 to 4742.8 MHz), the mixer and buffers driven at the LNA output with tones at 50 and 250 MHz IF, a stepped-amplitude compression run of the chain, an enable step with the LO static, and the chain's double-sideband noise estimate. Use the file of the corner you simulate, and do not edit it, because CI never reads a committed parameter file.
+
+```systemverilog
+umbrx_fe #(.PARAM_FILE("build/model/umbrx_fe_tt.params"), .SEED(7)) front_end (
+    .rf_i(antenna_i), .rf_q(antenna_q),
+    .en_bias(en_bias), .en_rf(en_rf),
+    .bb_i(adc_in_i), .bb_q(adc_in_q),
+    .idd(front_end_current));
+```
+
+The model bench (`model` in signoff/umbrx.toml) compares the model's conversion gain with the transistor chain at every corner. Its run of 2026-12-20 (`signoff sim signoff/umbrx.toml model`, all five corners) gave the following differences, each the larger of the I and Q errors.
+
+| Corner | 50 MHz IF | 250 MHz IF | Model IIP3 |
+|---|---|---|---|
+| tt | 0.17 dB | 0.02 dB | -20.7 dBm |
+| ss_cold | 0.21 dB | 0.11 dB | -21.5 dBm |
+| ss_hot | 0.17 dB | 0.10 dB | -20.4 dBm |
+| ff_cold | 0.17 dB | 0.06 dB | -21.4 dBm |
+| ff_hot | 0.13 dB | 0.12 dB | -20.1 dBm |
+
+The limit is 1 dB. IIP3 is the available power of each of two tones from the 100 ohm source. The transistor chain's own two-tone IIP3 at tt is -21.3 to -21.6 dBm (`make iip3`), so the model reads about 0.9 dB high there. The noise is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis. The model leaves out the LO's harmonics and leakage, DC offsets, the image response beyond the I/Q errors and any baseband pole above the first.
+
 ## LNA core layout
 
 ![lna_core layout](doc/lna_core_layout.png)
@@ -97,7 +140,7 @@ make build     # netlists from xschem, the sequencer for d_cosim, the core's lay
 make check     # what CI runs: build, the tests of the measurement code, and signoff run on every configuration
 ```
 
-`make sim` runs chain_if50 at tt and prints its figures. `make margins CORNER=ss_cold` prints the least Vds - Vdsat of each device group at the operating point, and `make fnode CORNER=tt` prints the mixer's F-node current split at 4.2, 4.5 and 4.8 GHz. `make layout` draws the core, `make extract` extracts it, and `make layout-png` redraws the picture above. `make mismatch` and `make crossed` run the sets above, which CI does not run. `.ci/run` installs what the flow needs and runs `make check`.
+`make sim` runs chain_if50 at tt and prints its figures. `make model-params` writes the model's parameter file for each corner under build/model/, `make iip3` runs the two-tone test of the transistor chain at tt, and `make plots` redraws the datasheet's curves (it installs matplotlib). `make margins CORNER=ss_cold` prints the least Vds - Vdsat of each device group at the operating point, and `make fnode CORNER=tt` prints the mixer's F-node current split at 4.2, 4.5 and 4.8 GHz. `make layout` draws the core, `make extract` extracts it, and `make layout-png` redraws the picture above. `make mismatch` and `make crossed` run the sets above, which CI does not run. `.ci/run` installs what the flow needs and runs `make check`.
 
 ## Tools
 
@@ -106,7 +149,8 @@ make check     # what CI runs: build, the tests of the measurement code, and sig
 | signoff | the project's sign-off, required. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list in signoff/pending |
 | xschem | netlists of the leaf cells |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog 13 | the sequencer inside ngspice |
+| Icarus Verilog 13 | the sequencer inside ngspice, the model and the sequencer's testbenches |
+| OpenROAD-flow-scripts with Yosys and OpenROAD (sky130hd) | the sequencer's synthesis, place and route and timing |
 | Magic | the LNA core's layout and extraction |
 | KLayout's Python module | the layout picture |
 | SKY130 PDK (sky130A under PDK_ROOT) | device models, xschem symbols and Magic's device generators |
@@ -120,10 +164,13 @@ make check     # what CI runs: build, the tests of the measurement code, and sig
 | spice/ | lna.spice (core plus load inductors) and umbrx.spice (the macro) |
 | layout/ | the LNA core's drawing, extraction and picture scripts |
 | rtl/ | the wake-up sequencer |
+| model/ | the real-number model of the front end |
+| tb/ | the sequencer's testbench and reset test, the model's tone bench |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and script |
 | benches/ | ngspice decks, the package and fixture, measurement scripts, the crossed corners |
 | signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement scripts, planted faults |
-| doc/ | design notes, the design review table and the layout picture |
+| tests/ | tests of the measurement scripts, planted faults, the logic testbench's model parameters (tests/cases) |
+| doc/ | datasheet, design notes, the design review table, the curves and their script |
 
 ## References
 
