@@ -8,9 +8,13 @@ rm -rf "$folder"
 mkdir -p "$folder"
 
 # Header and cells as sign-off gives them, with the extracted LNA core
+# Magic marks floating nets with a trailing "**FLOATING", which ngspice reads as a parameter.
 "$root/benches/header.sh" "$corner" > "$folder/header.spice"
-cat "$root/build/netlist/bias.spice" "$root/build/layout/lna_core.spice" "$root/build/netlist/mixer.spice" \
-  "$root/build/netlist/bbuf.spice" > "$folder/cells.spice"
+{
+  cat "$root/build/netlist/bias.spice"
+  sed 's/ \*\*FLOATING$//' "$root/build/layout/lna_core.spice"
+  cat "$root/build/netlist/mixer.spice" "$root/build/netlist/bbuf.spice"
+} > "$folder/cells.spice"
 
 echo "model parameters at $corner in $folder"
 if ! SIGNOFF_DIR=$folder SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$folder/cells.spice \
