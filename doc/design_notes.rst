@@ -229,4 +229,4 @@ Each bench of the chain was timed once at ss_cold with ``signoff sim`` on the ex
 
 On the schematic, before the core was drawn, wakeup took 352 s at ss_cold, so the merged extraction leaves the chain's run time nearly unchanged. A whole ``signoff run signoff/umbrx.toml`` with the planted fault took 9 min 29 s of wall time and 51.7 CPU minutes on 8 cores in the work tree, and ``signoff run signoff/lna_core.toml`` took 24 s. The whole of ``.ci/run`` on a clean clone with an empty HOME, which builds the layout and runs both configurations, took 8 min 58 s of wall time and 47.4 CPU minutes on 8 cores. None of these was timed on 2 cores.
 
-With the model, chain_noise, logic and flow benches and three planted faults, ``signoff run signoff/umbrx.toml`` took 11 min 28 s of wall time and 78.9 CPU minutes on 8 cores in the work tree (2026-12-20), and ended SIGNOFF PASS. The model bench's ss_cold run spends about 78 s in its block runs, 38 s in chain_noise's deck, 11 s in Icarus and 41 s in the two chain runs.
+With the model, chain_noise, logic and flow benches and three planted faults, ``signoff run signoff/umbrx.toml`` took 11 min 28 s of wall time and 78.9 CPU minutes on 8 cores in the work tree (2026-12-20), and ended SIGNOFF PASS. The model bench's ss_cold run spends about 78 s in its block runs, 38 s in chain_noise's deck, 11 s in Icarus and 41 s in the two chain runs. The whole of ``.ci/run`` on a clean clone with an empty HOME at 461c62b took 12 min 30 s of wall time and 80.4 CPU minutes on 8 cores, and ended SIGNOFF PASS on both configurations.
