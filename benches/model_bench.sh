@@ -19,12 +19,7 @@ printf 'set ngbehavior=hsa\nset num_threads=1\n' > "$run/.spiceinit"
 simulate() {
   local deck=$1 name
   name=$(basename "$deck" .spice)
-  {
-    head -n 1 "$deck"
-    echo ".include $header"
-    echo ".include $netlist"
-    tail -n +2 "$deck" | sed -e "s|^\.include \([a-z]\)|.include $root/\1|" -e "s|\$ROOT|$root|g"
-  } > "$run/$name.spice"
+  benches/deck.sh "$deck" "$header" "$netlist" > "$run/$name.spice"
   echo "simulate $name at $corner"
   if ! (cd "$run" && ngspice -b "$name.spice" > "$name.log" 2>&1); then
     tail -20 "$run/$name.log" >&2

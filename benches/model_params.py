@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, chain_figures, column, read_figure, read_table, run_command,  # noqa: E402
-                     run_path, settle_time, tail_mean, tone)
+from measure import (MeasureError, chain_figures, column, read_figure, read_lines, read_table,  # noqa: E402
+                     run_command, run_path, settle_time, tail_mean, tone)
 
 F_LO = 4492.8e6
 BOLTZMANN_T0 = 1.380649e-23 * 290
@@ -193,17 +193,13 @@ def cmd_params(args):
 
 
 def read_params(path):
-    path = run_path(path)
+    path, lines = read_lines(path)
     params = {}
     try:
-        with open(path) as handle:
-            for line in handle:
-                if not line.strip() or line.startswith("#"):
-                    continue
+        for line in lines:
+            if line.strip() and not line.startswith("#"):
                 name, value = line.split()
                 params[name] = float(value)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
     except ValueError:
         raise MeasureError(f"{path} holds a line that is not a name and a number")
     missing = [key for key in MODEL_KEYS if key not in params]

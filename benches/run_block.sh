@@ -6,15 +6,13 @@ deck=${2:?usage: run_block.sh CORNER DECK}
 root=$(cd "$(dirname "$0")/.." && pwd)
 name=$(basename "$deck" .spice)
 folder=$root/build/blocks/$name/$corner
+cells=()
+for cell in bias lna_core mixer bbuf; do cells+=("$root/build/netlist/$cell.spice"); done
 mkdir -p "$folder"
 
 # Assemble the corner header, the cell netlists and the deck
-{
-  head -n 1 "$root/$deck"
-  "$root/benches/header.sh" "$corner"
-  for cell in bias lna_core mixer bbuf; do echo ".include $root/build/netlist/$cell.spice"; done
-  tail -n +2 "$root/$deck" | sed -e "s|^\.include \([a-z]\)|.include $root/\1|" -e "s|\$ROOT|$root|g"
-} > "$folder/run.spice"
+"$root/benches/header.sh" "$corner" > "$folder/header.spice"
+"$root/benches/deck.sh" "$deck" "$folder/header.spice" "${cells[@]}" > "$folder/run.spice"
 
 # Bin multi-finger devices by their finger width, as sign-off runs do
 printf 'set ngbehavior=hsa\nset num_threads=1\n' > "$folder/.spiceinit"

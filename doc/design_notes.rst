@@ -126,6 +126,9 @@ Two-tone level of the model
 Icarus limits
    Icarus Verilog 13 rejects unpacked array parameters, a ``case`` on a string and an array element as the target of ``$value$plusargs``. The model looks each parameter name up in a function and reads plusargs into scalars.
 
+Floating-net marks in the extracted core
+   The first ``make model-params`` stopped in every corner, because Magic's extraction ends the lines of floating nets with "**FLOATING", which ngspice reads as a parameter in mid-line. benches/model_corner.sh strips the mark when it gathers the cells. Sign-off's own runs read the extraction through signoff, which was not affected.
+
 Model accuracy and linearity
    The model's conversion gain is 0.13 to 0.21 dB above the transistor chain at 50 MHz IF and within 0.12 dB at 250 MHz IF at every corner (model bench, ``signoff sim signoff/umbrx.toml model``, 2026-12-20). The 50 MHz excess has the same sign at every corner. One difference between the two is that the LNA's parameters come from .ac with the LO static, while the chain runs with the LO switching. Its share of the excess was not measured.
 
