@@ -5,7 +5,7 @@
 .include benches/fixture.spice
 
 * Tones at 50 and 60 MHz IF, each of source EMF emf peak
-.param flo=4492.8e6 emf=8.94m
+.param flo=4492.8e6 emf=5.03m
 vsupply vdd 0 {vdd}
 ven_bias en_bias_drv 0 {vdd}
 ven_rf en_rf_drv 0 {vdd}
@@ -27,16 +27,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* -40 and -35 dBm of available power in each tone
-foreach level 8.94e-3 15.9e-3
+* -45 and -35 dBm of available power in each tone, 10 dB and more below compression
+foreach level 5.03e-3 15.9e-3
 alterparam emf = $level
 reset
 op
 let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "iref_ua = $&iref_ua"
 
-* 20 ns to settle, then one period of the tone spacing
-tran 2p 120n 0 5p
+* 60 ns to settle, then one period of the tone spacing. The AC-coupled bias
+* lines still move after 20 ns, and their tail reads as a third-order product.
+tran 2p 160n 0 5p
 let rf = v(portp) - v(portn)
 let bbi = v(bbip) - v(bbin)
 let bbq = v(bbqp) - v(bbqn)

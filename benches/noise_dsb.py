@@ -13,8 +13,8 @@ BOLTZMANN = 1.380649e-23
 SOURCE_OHMS = 100.0
 
 # Mixer devices ahead of the switching quads
-MIXER_RF_SIDE = {"xmgp", "xmgn", "xrgp", "xrgn", "xrsp", "xrsn", "xmtail", "xmfp", "xmfn", "rlf",
-                 "xmrg", "xmrt", "xmrb", "xrbias", "xmrf", "xmrs", "xmclt", "xmclf"}
+MIXER_RF_SIDE = {"xmgp", "xmgn", "xrgp", "xrgn", "xrsp", "xrsn", "xmtp", "xmtn", "xrdeg", "xmfp", "xmfn", "rlf",
+                 "xmrg", "xmrt", "xmrs2", "xrlift", "xmrf", "xmrs", "xmclt", "xmclf"}
 
 
 def source_noise():

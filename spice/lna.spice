@@ -1,7 +1,7 @@
 * umbrx LNA: core cell and load inductors
 
 * Ll resonates the output node near 4.5 GHz; loss for Q = 8 at 4.5 GHz
-.param lload=4n
+.param lload=5.4n
 .param qload=8
 
 .subckt lna inp inn outp outn en iref vdd vss

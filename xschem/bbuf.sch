@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=out}
 T {follower, well at source, gm near 4.5 mS for a 1 GHz pole into 0.5 pF} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=Mcs L=0.2 W=144 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l5 lab=out}
-C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 lab=iref}
+C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 lab=gcs}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l8 lab=vdd}
 T {36 x replica for 0.6 mA, L 0.2 keeps Vdsat near 0.16 V} 40 -170 0 0 0.2 0.2 {}
@@ -56,3 +56,18 @@ C {devices/capa.sym} 0 320 0 0 {name=Cwo m=1 value=20f footprint=1206 device="wi
 C {devices/lab_pin.sym} 0 290 0 1 {name=l29 lab=out}
 C {devices/lab_pin.sym} 0 350 0 1 {name=l30 lab=vss}
 T {wire load estimate, buffer to macro edge} 40 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=Rflt W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 490 0 1 {name=l31 lab=iref}
+C {devices/lab_pin.sym} 0 550 0 1 {name=l32 lab=gcs}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l33 lab=vss}
+T {19 kohm, with Cflt keeps the replica and reference noise off the output above 6 MHz} 40 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 520 0 0 {name=Cflt model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 490 0 1 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 400 550 0 1 {name=l35 lab=gcs}
+T {1 pF to vdd, 25 ns with Rflt, settles inside the RF wait} 440 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -320 0 0 {name=Msw2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -290 0 1 {name=l36 lab=gcs}
+C {devices/lab_pin.sym} 1180 -320 0 0 {name=l37 lab=en}
+C {devices/lab_pin.sym} 1220 -350 0 1 {name=l38 lab=vdd}
+C {devices/lab_pin.sym} 1220 -320 0 1 {name=l39 lab=vdd}
+T {turns the current source off at once, ahead of the filter} 1240 -330 0 0 0.2 0.2 {}

@@ -14,6 +14,8 @@ C {devices/opin.sym} -400 200 0 0 {name=p6 lab=ibb1}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=ibb2}
 C {devices/opin.sym} -400 280 0 0 {name=p8 lab=ibb3}
 C {devices/opin.sym} -400 320 0 0 {name=p9 lab=ibb4}
+C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=en_rf}
+C {devices/opin.sym} -400 480 0 0 {name=p13 lab=rf_on}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vss}
 T {Beta multiplier} -40 -160 0 0 0.4 0.4 {}
@@ -417,3 +419,44 @@ C {devices/lab_pin.sym} 3580 1390 0 0 {name=l7eg lab=gp}
 C {devices/lab_pin.sym} 3620 1420 0 1 {name=l7eo lab=imix}
 C {devices/lab_pin.sym} 3620 1390 0 1 {name=l7eb lab=vdd}
 T {unit of M7} 3580 1305 0 0 0.2 0.2 {}
+T {RF enable} -40 5440 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5600 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5570 0 1 {name=lrf1 lab=rf_nand}
+C {devices/lab_pin.sym} -20 5600 0 0 {name=lrf2 lab=en}
+C {devices/lab_pin.sym} 20 5630 0 1 {name=lrf3 lab=rf_mid}
+C {devices/lab_pin.sym} 20 5600 0 1 {name=lrf4 lab=vss}
+T {NAND of en and en_rf, so the RF blocks never run without the bias} -20 5515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 5600 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 5570 0 1 {name=lrf5 lab=rf_mid}
+C {devices/lab_pin.sym} 580 5600 0 0 {name=lrf6 lab=en_rf}
+C {devices/lab_pin.sym} 620 5630 0 1 {name=lrf7 lab=vss}
+C {devices/lab_pin.sym} 620 5600 0 1 {name=lrf8 lab=vss}
+T {NAND of en and en_rf} 580 5515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 5600 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 5570 0 1 {name=lrf9 lab=vdd}
+C {devices/lab_pin.sym} 1180 5600 0 0 {name=lrf10 lab=en}
+C {devices/lab_pin.sym} 1220 5630 0 1 {name=lrf11 lab=rf_nand}
+C {devices/lab_pin.sym} 1220 5600 0 1 {name=lrf12 lab=vdd}
+T {NAND of en and en_rf} 1180 5515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 5600 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 5570 0 1 {name=lrf13 lab=vdd}
+C {devices/lab_pin.sym} 1780 5600 0 0 {name=lrf14 lab=en_rf}
+C {devices/lab_pin.sym} 1820 5630 0 1 {name=lrf15 lab=rf_nand}
+C {devices/lab_pin.sym} 1820 5600 0 1 {name=lrf16 lab=vdd}
+T {NAND of en and en_rf} 1780 5515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5820 0 0 {name=M37 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5790 0 1 {name=lrf17 lab=vdd}
+C {devices/lab_pin.sym} -20 5820 0 0 {name=lrf18 lab=rf_nand}
+C {devices/lab_pin.sym} 20 5850 0 1 {name=lrf19 lab=rf_on}
+C {devices/lab_pin.sym} 20 5820 0 1 {name=lrf20 lab=vdd}
+T {output inverter, drives the enables of six blocks} -20 5735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 5820 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 5790 0 1 {name=lrf21 lab=rf_on}
+C {devices/lab_pin.sym} 580 5820 0 0 {name=lrf22 lab=rf_nand}
+C {devices/lab_pin.sym} 620 5850 0 1 {name=lrf23 lab=vss}
+C {devices/lab_pin.sym} 620 5820 0 1 {name=lrf24 lab=vss}
+T {output inverter} 580 5735 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 5850 0 0 {name=C10 m=1 value=100f}
+C {devices/lab_pin.sym} 1200 5820 0 1 {name=lrf40 lab=rf_on}
+C {devices/lab_pin.sym} 1200 5880 0 1 {name=lrf41 lab=vss}
+T {wire load estimate, route across the macro} 1180 5735 0 0 0.2 0.2 {}

@@ -17,6 +17,8 @@ B 5 147.5 -2.5 152.5 2.5 {name=ibb1 dir=out}
 B 5 147.5 22.5 152.5 27.5 {name=ibb2 dir=out}
 B 5 147.5 47.5 152.5 52.5 {name=ibb3 dir=out}
 B 5 147.5 72.5 152.5 77.5 {name=ibb4 dir=out}
+B 5 -152.5 22.5 -147.5 27.5 {name=en_rf dir=in}
+B 5 147.5 97.5 152.5 102.5 {name=rf_on dir=out}
 B 5 -2.5 -152.5 2.5 -147.5 {name=vdd dir=inout}
 B 5 -2.5 147.5 2.5 152.5 {name=vss dir=inout}
 L 4 130 -100 150 -100 {}
@@ -35,6 +37,10 @@ L 4 130 50 150 50 {}
 T {ibb3} 125 46 0 1 0.2 0.2 {}
 L 4 130 75 150 75 {}
 T {ibb4} 125 71 0 1 0.2 0.2 {}
+L 4 -150 25 -130 25 {}
+T {en_rf} -125 21 0 0 0.2 0.2 {}
+L 4 130 100 150 100 {}
+T {rf_on} 125 96 0 1 0.2 0.2 {}
 L 4 -150 0 -130 0 {}
 T {en} -125 -4 0 0 0.2 0.2 {}
 L 4 0 -150 0 -130 {}

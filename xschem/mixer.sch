@@ -43,84 +43,95 @@ T {10 kohm gate feed, 20 ns with Cinn} 170 -325 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=Mgp L=0.15 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l11 lab=fp}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l12 lab=gatep_s}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l13 lab=tail}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l13 lab=sp}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l14 lab=vss}
-T {1.75 mA at 15 uA/um, gm near 27 mS} 170 -125 0 0 0.16 0.16 {}
+T {2 mA at 17 uA/um, gm near 28 mS, Vds 0.5 V with the lifted gate} 170 -125 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=Mgn L=0.15 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l15 lab=fn}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l16 lab=gaten_s}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l17 lab=tail}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l17 lab=sn}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l18 lab=vss}
-T {1.75 mA at 15 uA/um, gm near 27 mS} 170 75 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtail L=0.3 W=2.75 nf=1 mult=35 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l19 lab=tail}
+T {2 mA at 17 uA/um, gm near 28 mS, Vds 0.5 V with the lifted gate} 170 75 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtp L=0.3 W=2.75 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l19 lab=sp}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l20 lab=itail}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l22 lab=vss}
-T {3.5 mA, 35 units of Mrt} 170 275 0 0 0.16 0.16 {}
+T {2 mA, 20 units of Mrt, one tail half for each side} 170 275 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtn L=0.3 W=2.75 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l19n lab=sn}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l20n lab=itail}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l21n lab=vss}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l22n lab=vss}
+T {2 mA, 20 units of Mrt, one tail half for each side} 170 475 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=Rdeg W=4 L=2.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 670 0 1 {name=ldg1 lab=sp}
+C {devices/lab_pin.sym} 0 730 0 1 {name=ldg2 lab=sn}
+C {devices/lab_pin.sym} -20 700 0 0 {name=ldg3 lab=vss}
+T {280 ohm degeneration between the tail halves, no DC across it, gm R / 2 near 3.9} 170 675 0 0 0.16 0.16 {}
 T {Folding sources and quads} 840 -1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -900 0 0 {name=Mfp L=0.15 W=3 nf=2 mult=53 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -900 0 0 {name=Mfp L=0.15 W=3 nf=2 mult=57 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -930 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 880 -900 0 0 {name=l24 lab=ifold}
 C {devices/lab_pin.sym} 920 -870 0 1 {name=l25 lab=fp}
 C {devices/lab_pin.sym} 920 -900 0 1 {name=l26 lab=vdd}
-T {2.65 mA in 53 units of Mrf, hvt for leakage at Vgs = 0} 1070 -925 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -700 0 0 {name=Mfn L=0.15 W=3 nf=2 mult=53 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {2.9 mA in 57 units of Mrf, 0.9 mA left for the switches, hvt for leakage at Vgs = 0} 1070 -925 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -700 0 0 {name=Mfn L=0.15 W=3 nf=2 mult=57 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -730 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 880 -700 0 0 {name=l28 lab=ifold}
 C {devices/lab_pin.sym} 920 -670 0 1 {name=l29 lab=fn}
 C {devices/lab_pin.sym} 920 -700 0 1 {name=l30 lab=vdd}
-T {2.65 mA in 53 units of Mrf, hvt for leakage at Vgs = 0} 1070 -725 0 0 0.16 0.16 {}
+T {2.9 mA in 57 units of Mrf, 0.9 mA left for the switches, hvt for leakage at Vgs = 0} 1070 -725 0 0 0.16 0.16 {}
 T {I quad} 840 -570 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=Mip1 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=Mip1 L=0.18 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -530 0 1 {name=l31 lab=fp}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l32 lab=lo_ip}
 C {devices/lab_pin.sym} 920 -470 0 1 {name=l33 lab=bbip}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=l34 lab=fp}
-T {L = 0.18 for low gds, well on its F node} 1070 -525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=Mip2 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {72 um, commutates 1.4 mA at ff_hot, L = 0.18 for low gds, well on its F node} 1070 -525 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=Mip2 L=0.18 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l35 lab=fp}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l36 lab=lo_in}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l37 lab=bbin}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l38 lab=fp}
-T {L = 0.18 for low gds, well on its F node} 1070 -325 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=Min1 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {72 um, commutates 1.4 mA at ff_hot, L = 0.18 for low gds, well on its F node} 1070 -325 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=Min1 L=0.18 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l39 lab=fn}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l40 lab=lo_in}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l41 lab=bbip}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l42 lab=fn}
-T {L = 0.18 for low gds, well on its F node} 1070 -125 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=Min2 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {72 um, commutates 1.4 mA at ff_hot, L = 0.18 for low gds, well on its F node} 1070 -125 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=Min2 L=0.18 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l43 lab=fn}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l44 lab=lo_ip}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l45 lab=bbin}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l46 lab=fn}
-T {L = 0.18 for low gds, well on its F node} 1070 75 0 0 0.16 0.16 {}
+T {72 um, commutates 1.4 mA at ff_hot, L = 0.18 for low gds, well on its F node} 1070 75 0 0 0.16 0.16 {}
 T {Q quad} 840 310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 380 0 0 {name=Mqp1 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 380 0 0 {name=Mqp1 L=0.18 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 350 0 1 {name=l47 lab=fp}
 C {devices/lab_pin.sym} 880 380 0 0 {name=l48 lab=lo_qp}
 C {devices/lab_pin.sym} 920 410 0 1 {name=l49 lab=bbqp}
 C {devices/lab_pin.sym} 920 380 0 1 {name=l50 lab=fp}
-T {L = 0.18 for low gds, well on its F node} 1070 355 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 580 0 0 {name=Mqp2 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {72 um, commutates 1.4 mA at ff_hot, L = 0.18 for low gds, well on its F node} 1070 355 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 580 0 0 {name=Mqp2 L=0.18 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l51 lab=fp}
 C {devices/lab_pin.sym} 880 580 0 0 {name=l52 lab=lo_qn}
 C {devices/lab_pin.sym} 920 610 0 1 {name=l53 lab=bbqn}
 C {devices/lab_pin.sym} 920 580 0 1 {name=l54 lab=fp}
-T {L = 0.18 for low gds, well on its F node} 1070 555 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=Mqn1 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {72 um, commutates 1.4 mA at ff_hot, L = 0.18 for low gds, well on its F node} 1070 555 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=Mqn1 L=0.18 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 750 0 1 {name=l55 lab=fn}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l56 lab=lo_qn}
 C {devices/lab_pin.sym} 920 810 0 1 {name=l57 lab=bbqp}
 C {devices/lab_pin.sym} 920 780 0 1 {name=l58 lab=fn}
-T {L = 0.18 for low gds, well on its F node} 1070 755 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 980 0 0 {name=Mqn2 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {72 um, commutates 1.4 mA at ff_hot, L = 0.18 for low gds, well on its F node} 1070 755 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 980 0 0 {name=Mqn2 L=0.18 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 950 0 1 {name=l59 lab=fn}
 C {devices/lab_pin.sym} 880 980 0 0 {name=l60 lab=lo_qp}
 C {devices/lab_pin.sym} 920 1010 0 1 {name=l61 lab=bbqn}
 C {devices/lab_pin.sym} 920 980 0 1 {name=l62 lab=fn}
-T {L = 0.18 for low gds, well on its F node} 1070 955 0 0 0.16 0.16 {}
+T {72 um, commutates 1.4 mA at ff_hot, L = 0.18 for low gds, well on its F node} 1070 955 0 0 0.16 0.16 {}
 T {LO coupling} 1740 -1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -900 0 0 {name=Clo1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -930 0 1 {name=l63 lab=lo_ip}
@@ -159,51 +170,63 @@ C {devices/lab_pin.sym} 1800 530 0 1 {name=l81 lab=lo_qn}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l82 lab=vss}
 T {5 kohm, 10 ns with the coupling cap} 1970 475 0 0 0.16 0.16 {}
 T {Baseband loads} 2640 -1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 -900 0 0 {name=Rm1 W=3 L=7.51 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2700 -900 0 0 {name=Rm1 W=3 L=9.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 -930 0 1 {name=l83 lab=bbip}
 C {devices/lab_pin.sym} 2700 -870 0 1 {name=l84 lab=vss}
 C {devices/lab_pin.sym} 2680 -900 0 0 {name=l85 lab=vss}
-T {950 ohm, 0.44 V at 0.47 mA, 3 um for head matching} 2870 -925 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -700 0 0 {name=Cm1 model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
+T {1.15 kohm, 0.47 V at 0.41 mA, 3 um for head matching} 2870 -925 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -700 0 0 {name=Cm1 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -730 0 1 {name=l86 lab=bbip}
 C {devices/lab_pin.sym} 2700 -670 0 1 {name=l87 lab=vss}
-T {0.27 pF, pole near 500 MHz with 30 fF of buffer} 2870 -725 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 -500 0 0 {name=Rm2 W=3 L=7.51 model=res_high_po spiceprefix=X mult=1}
+T {0.22 pF, pole near 480 MHz with the buffer and switches} 2870 -725 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 -500 0 0 {name=Rm2 W=3 L=9.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 -530 0 1 {name=l88 lab=bbin}
 C {devices/lab_pin.sym} 2700 -470 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 2680 -500 0 0 {name=l90 lab=vss}
-T {950 ohm, 0.44 V at 0.47 mA, 3 um for head matching} 2870 -525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -300 0 0 {name=Cm2 model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
+T {1.15 kohm, 0.47 V at 0.41 mA, 3 um for head matching} 2870 -525 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -300 0 0 {name=Cm2 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -330 0 1 {name=l91 lab=bbin}
 C {devices/lab_pin.sym} 2700 -270 0 1 {name=l92 lab=vss}
-T {0.27 pF, pole near 500 MHz with 30 fF of buffer} 2870 -325 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 -100 0 0 {name=Rm3 W=3 L=7.51 model=res_high_po spiceprefix=X mult=1}
+T {0.22 pF, pole near 480 MHz with the buffer and switches} 2870 -325 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 -100 0 0 {name=Rm3 W=3 L=9.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 -130 0 1 {name=l93 lab=bbqp}
 C {devices/lab_pin.sym} 2700 -70 0 1 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 2680 -100 0 0 {name=l95 lab=vss}
-T {950 ohm, 0.44 V at 0.47 mA, 3 um for head matching} 2870 -125 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 100 0 0 {name=Cm3 model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
+T {1.15 kohm, 0.47 V at 0.41 mA, 3 um for head matching} 2870 -125 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 100 0 0 {name=Cm3 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 70 0 1 {name=l96 lab=bbqp}
 C {devices/lab_pin.sym} 2700 130 0 1 {name=l97 lab=vss}
-T {0.27 pF, pole near 500 MHz with 30 fF of buffer} 2870 75 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 300 0 0 {name=Rm4 W=3 L=7.51 model=res_high_po spiceprefix=X mult=1}
+T {0.22 pF, pole near 480 MHz with the buffer and switches} 2870 75 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 300 0 0 {name=Rm4 W=3 L=9.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 270 0 1 {name=l98 lab=bbqn}
 C {devices/lab_pin.sym} 2700 330 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2680 300 0 0 {name=l100 lab=vss}
-T {950 ohm, 0.44 V at 0.47 mA, 3 um for head matching} 2870 275 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 500 0 0 {name=Cm4 model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
+T {1.15 kohm, 0.47 V at 0.41 mA, 3 um for head matching} 2870 275 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 500 0 0 {name=Cm4 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 470 0 1 {name=l101 lab=bbqn}
 C {devices/lab_pin.sym} 2700 530 0 1 {name=l102 lab=vss}
-T {0.27 pF, pole near 500 MHz with 30 fF of buffer} 2870 475 0 0 0.16 0.16 {}
+T {0.22 pF, pole near 480 MHz with the buffer and switches} 2870 475 0 0 0.16 0.16 {}
 T {F-node resonator} 2640 710 0 0 0.25 0.25 {}
-C {devices/ind.sym} 2700 780 0 0 {name=Lf value=11n m=1 footprint=1206 device=inductor}
+C {devices/ind.sym} 2700 780 0 0 {name=Lf value=8n m=1 footprint=1206 device=inductor}
 C {devices/lab_pin.sym} 2700 750 0 1 {name=l103 lab=fp}
 C {devices/lab_pin.sym} 2700 810 0 1 {name=l104 lab=fl1}
-T {lumped inductor model, 11 nH across F+ and F-, resonates 0.33 pF per side} 2870 755 0 0 0.16 0.16 {}
-C {devices/res.sym} 2700 980 0 0 {name=Rlf value=38.9 m=1 footprint=1206 device=resistor}
+T {lumped inductor model, 8 nH across F+ and F-, resonates the F nodes and the spiral estimate} 2870 755 0 0 0.16 0.16 {}
+C {devices/res.sym} 2700 980 0 0 {name=Rlf value=28.3 m=1 footprint=1206 device=resistor}
 C {devices/lab_pin.sym} 2700 950 0 1 {name=l105 lab=fl1}
 C {devices/lab_pin.sym} 2700 1010 0 1 {name=l106 lab=fl2}
 T {series loss of Lf, Q = 8 at 4.5 GHz} 2870 955 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2700 1380 0 0 {name=Cspp value=50f m=1 footprint=1206 device="spiral estimate"}
+C {devices/lab_pin.sym} 2700 1350 0 1 {name=lsp3 lab=fp}
+C {devices/lab_pin.sym} 2700 1410 0 1 {name=lsp4 lab=vss}
+T {estimate: spiral end to substrate} 2870 1355 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2700 1580 0 0 {name=Cspn value=50f m=1 footprint=1206 device="spiral estimate"}
+C {devices/lab_pin.sym} 2700 1550 0 1 {name=lsp5 lab=fn}
+C {devices/lab_pin.sym} 2700 1610 0 1 {name=lsp6 lab=vss}
+T {estimate: spiral end to substrate} 2870 1555 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2700 1780 0 0 {name=Cspx value=30f m=1 footprint=1206 device="spiral estimate"}
+C {devices/lab_pin.sym} 2700 1750 0 1 {name=lsp7 lab=fp}
+C {devices/lab_pin.sym} 2700 1810 0 1 {name=lsp8 lab=fn}
+T {estimate: spiral turn to turn} 2870 1755 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1180 0 0 {name=Cfs model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1150 0 1 {name=l107 lab=fl2}
 C {devices/lab_pin.sym} 2700 1210 0 1 {name=l108 lab=fn}
@@ -233,17 +256,17 @@ C {devices/lab_pin.sym} 3580 -300 0 0 {name=l122 lab=sw_bias}
 C {devices/lab_pin.sym} 3620 -270 0 1 {name=l123 lab=ifold}
 C {devices/lab_pin.sym} 3620 -300 0 1 {name=l124 lab=fold_rep}
 T {one switch at 100 uA, holds Mrf at the F-node Vds with the LO running} 3770 -325 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -100 0 0 {name=Mrb L=0.15 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3620 -130 0 1 {name=l125 lab=imix}
-C {devices/lab_pin.sym} 3580 -100 0 0 {name=l126 lab=imix}
-C {devices/lab_pin.sym} 3620 -70 0 1 {name=l127 lab=bias_mid}
-C {devices/lab_pin.sym} 3620 -100 0 1 {name=l128 lab=vss}
-T {gm copy at 100 uA, gate bias one Vgs above bias_mid} 3770 -125 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 100 0 0 {name=Rbias W=1 L=17.27 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 70 0 1 {name=l129 lab=bias_mid}
-C {devices/lab_pin.sym} 3600 130 0 1 {name=l130 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -100 0 0 {name=Mrs2 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -130 0 1 {name=l125 lab=gb_mid}
+C {devices/lab_pin.sym} 3580 -100 0 0 {name=l126 lab=sw_bias}
+C {devices/lab_pin.sym} 3620 -70 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 3620 -100 0 1 {name=l128 lab=gb_mid}
+T {copy of Mrs, holds gb_mid at the F-node replica level} 3770 -125 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 100 0 0 {name=Rlift W=1 L=4.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 70 0 1 {name=l129 lab=imix}
+C {devices/lab_pin.sym} 3600 130 0 1 {name=l130 lab=gb_mid}
 C {devices/lab_pin.sym} 3580 100 0 0 {name=l131 lab=vss}
-T {6 kohm, tail node near 0.6 V, gate line settles in about 30 ns} 3770 75 0 0 0.16 0.16 {}
+T {1.8 kohm, lifts the gm gates 0.18 V above F so the tail halves keep 0.5 V} 3770 75 0 0 0.16 0.16 {}
 T {Switch gate bias} 4440 -1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -900 0 0 {name=Mdiv L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4520 -930 0 1 {name=l132 lab=vdd}
@@ -251,24 +274,25 @@ C {devices/lab_pin.sym} 4480 -900 0 0 {name=l133 lab=en_b}
 C {devices/lab_pin.sym} 4520 -870 0 1 {name=l134 lab=div_top}
 C {devices/lab_pin.sym} 4520 -900 0 1 {name=l135 lab=vdd}
 T {divider enable, off in power-down} 4670 -925 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 4500 -700 0 0 {name=Rhr W=1 L=80.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4500 -700 0 0 {name=Rhr W=1 L=66.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4500 -730 0 1 {name=l136 lab=div_top}
 C {devices/lab_pin.sym} 4500 -670 0 1 {name=l137 lab=f_ref}
 C {devices/lab_pin.sym} 4480 -700 0 0 {name=l138 lab=vss}
-T {26.7 kohm, two thirds of the divider} 4670 -725 0 0 0.16 0.16 {}
+T {22 kohm, 55 % of the divider} 4670 -725 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -500 0 0 {name=Msb L=0.18 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4520 -530 0 1 {name=l139 lab=f_ref}
 C {devices/lab_pin.sym} 4480 -500 0 0 {name=l140 lab=sw_bias}
 C {devices/lab_pin.sym} 4520 -470 0 1 {name=l141 lab=sw_bias}
 C {devices/lab_pin.sym} 4520 -500 0 1 {name=l142 lab=f_ref}
 T {switch density at 22 uA, subtracts the switch Vsg} 4670 -525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 4500 -300 0 0 {name=Rsk W=1 L=39.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4500 -300 0 0 {name=Rsk W=1 L=54.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4500 -330 0 1 {name=l143 lab=sw_bias}
 C {devices/lab_pin.sym} 4500 -270 0 1 {name=l144 lab=vss}
 C {devices/lab_pin.sym} 4480 -300 0 0 {name=l145 lab=vss}
-T {13.3 kohm, one third of the divider} 4670 -325 0 0 0.16 0.16 {}
-T {The divider puts f_ref a third of the way from the switch Vsg to VDD, so the
-folding sources lose only two thirds of any rise in switch threshold.} 4440 -140 0 0 0.16 0.16 {}
+T {18 kohm, 45 % of the divider} 4670 -325 0 0 0.16 0.16 {}
+T {The divider puts f_ref 45 % of the way from the switch Vsg to VDD. F rises with VDD,
+so the switches stay out of triode at the fast corners while the folding sources
+keep their headroom at 1.62 V.} 4440 -140 0 0 0.16 0.16 {}
 T {Enable} 5340 -1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5400 -900 0 0 {name=Mep L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5420 -930 0 1 {name=l146 lab=vdd}
