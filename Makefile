@@ -38,7 +38,8 @@ build/rtl/umbrx_seq.vvp: rtl/umbrx_seq.sv
 sim: build
 	signoff sim signoff/umbrx.toml chain_if50 --corner tt
 
-margins: build
+# Least headroom of each device group over a transient with the LO and a blocker
+margins: netlists
 	$(PYTHON) benches/margins.py $(CORNER)
 
 # Mixer F-node current split at frozen LO phases
@@ -89,12 +90,12 @@ model-params: build
 	for pid in "$${pids[@]}"; do wait $$pid || failed=1; done; \
 	exit $$failed
 
-# Two-tone test of the transistor chain at tt
+# Two-tone sweep of the transistor chain, -50 to -30 dBm per tone, every corner
 iip3: build
 	@mkdir -p build/iip3
-	signoff sim benches/iip3.toml chain_two_tone --corner tt > build/iip3/chain_two_tone.log 2>&1 \
-	  || { tail -5 build/iip3/chain_two_tone.log; exit 1; }
-	@grep -E "^chain_two_tone " build/iip3/chain_two_tone.log
+	signoff sim benches/iip3.toml two_tone_sweep > build/iip3/two_tone_sweep.log 2>&1 \
+	  || { tail -5 build/iip3/two_tone_sweep.log; exit 1; }
+	@grep -E "^two_tone_sweep " build/iip3/two_tone_sweep.log
 
 # Datasheet curves from runs at every corner
 PLOT_BENCHES := model lna_noise lna_match
@@ -113,6 +114,7 @@ plots: build
 test:
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_margins.py
+	$(PYTHON) tests/test_current_sign.py
 	$(PYTHON) tests/test_model_params.py
 	$(PYTHON) tests/test_noise_dsb.py
 

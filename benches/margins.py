@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Least Vds - Vdsat of each device group at one corner"""
+"""Least Vds - Vdsat of each device group over a transient at one corner"""
 
+import math
 import os
 import re
 import subprocess
 import sys
 import tempfile
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = {
@@ -15,7 +18,28 @@ CELLS = {
     "bbuf": ["xdut.xbbip", "xdut.xbbin", "xdut.xbbqp", "xdut.xbbqn"],
 }
 MOS = re.compile(r"^(X\S+)\s.*?sky130_fd_pr__([np]fet_\w+)", re.I)
+PARAMETERS = ("vds", "vdsat", "id")
 ON_CURRENT = 1e-6
+
+# Tones of the transient
+LO_HZ = 4492.8e6
+LO_PEAK = 0.25
+BLOCKER_HZ = 5192.8e6
+BLOCKER_DBM = -30
+SOURCE_OHM = 100
+
+# The LO coupling (5 kohm, 2 pF) has settled to 0.7 % by 50 ns. The slowest tone
+# is the blocker's 700 MHz beat with the LO, over which the two meet at every phase.
+SETTLE = 50e-9
+BEAT = 1 / (BLOCKER_HZ - LO_HZ)
+STOP = SETTLE + 2 * BEAT
+STEP_MAX = 5e-12
+
+
+def blocker_peak():
+    """Peak EMF of each half source for the blocker's available power"""
+    power = 1e-3 * 10 ** (BLOCKER_DBM / 10)
+    return math.sqrt(8 * SOURCE_OHM * power) / 2
 
 
 def devices(cell):
@@ -41,23 +65,40 @@ def group_names(instances):
     return groups
 
 
-def least_margins(rows):
-    """rows: (cell, instance, vds, vdsat, id); returns {(cell, group): (margin, instance)}"""
+def least_margins(time, rows):
+    """rows: (cell, instance, vds, vdsat, id), each of the last three a value per
+    time point; returns {(cell, group): (margin, instance, time)} over the points
+    where the device carries current"""
+    time = np.asarray(time, dtype=float)
     least = {}
     groups = {}
     for cell in {row[0] for row in rows}:
         groups[cell] = group_names({row[1] for row in rows if row[0] == cell})
     for cell, instance, vds, vdsat, current in rows:
-        if abs(current) < ON_CURRENT:
+        vds, vdsat, current = (np.asarray(value, dtype=float) for value in (vds, vdsat, current))
+        if not vds.shape == vdsat.shape == current.shape == time.shape:
+            raise ValueError(f"{instance} has not one value per time point")
+        margin = np.where(np.abs(current) >= ON_CURRENT, np.abs(vds) - np.abs(vdsat), np.inf)
+        index = int(np.argmin(margin))
+        if not np.isfinite(margin[index]):
             continue
-        margin = abs(vds) - abs(vdsat)
         key = (cell, groups[cell][instance])
-        if key not in least or margin < least[key][0]:
-            least[key] = (margin, instance)
+        if key not in least or margin[index] < least[key][0]:
+            least[key] = (float(margin[index]), instance, float(time[index]))
     return least
 
 
-def deck(corner):
+def probes():
+    """(cell, path, model) of every MOSFET under the macro"""
+    return [(cell, f"{path}.{instance}", model)
+            for cell, paths in CELLS.items() for path in paths for instance, model in devices(cell)]
+
+
+def vector(path, model, parameter):
+    return f"@m.{path}.msky130_fd_pr__{model}[{parameter}]"
+
+
+def deck(corner, devices_found):
     header = subprocess.run([os.path.join(ROOT, "benches", "header.sh"), corner], check=True,
                             capture_output=True, text=True).stdout
     lines = ["* umbrx margins", header]
@@ -65,53 +106,110 @@ def deck(corner):
                  "build/netlist/bbuf.spice", "spice/umbrx.spice", "spice/lna.spice", "benches/package.spice",
                  "benches/fixture.spice"]:
         lines.append(f".include {os.path.join(ROOT, name)}")
+
+    # Blocker on the RF port, quadrature LO with Q leading I
+    peak = blocker_peak()
     lines += ["vsupply vdd 0 {vdd}", "ven_bias en_bias_drv 0 {vdd}", "ven_rf en_rf_drv 0 {vdd}",
-              "vsrcp srcp 0 0", "vsrcn srcn 0 0"]
-    lines += [f"v{line} {line}_src 0 0" for line in ("loip", "loin", "loqp", "loqn")]
-    lines += [".control", "set num_threads=1", "op"]
-    for cell, paths in CELLS.items():
-        for path in paths:
-            for instance, model in devices(cell):
-                probe = f"@m.{path}.{instance}.msky130_fd_pr__{model}"
-                lines.append(f"echo \"device {cell} {path}.{instance} $&{probe}[vds] $&{probe}[vdsat] "
-                             f"$&{probe}[id]\"")
+              f"vsrcp srcp 0 sin(0 {peak:.6g} {BLOCKER_HZ:.6g} 0 0 0)",
+              f"vsrcn srcn 0 sin(0 {peak:.6g} {BLOCKER_HZ:.6g} 0 0 180)"]
+    for line, phase in (("loip", 90), ("loin", 270), ("loqp", 180), ("loqn", 0)):
+        lines.append(f"v{line} {line}_src 0 sin(0 {LO_PEAK} {LO_HZ:.6g} 0 0 {phase})")
+
+    names = [vector(path, model, parameter) for _, path, model in devices_found for parameter in PARAMETERS]
+    for start in range(0, len(names), 8):
+        lines.append(".save " + " ".join(names[start:start + 8]))
+
+    # Store only the window after settling
+    lines += [".control", "set num_threads=1", f"tran 2p {STOP:.6g} {SETTLE:.6g} {STEP_MAX:.6g}",
+              "set wr_singlescale", "set wr_vecnames", "set width=100000"]
+    for start in range(0, len(names), 24):
+        lines.append(f"wrdata devices{start // 24}.txt " + " ".join(names[start:start + 24]))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse(output):
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames"""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path} holds no data")
+    names = lines[0]
+    if names[0] != "time":
+        raise ValueError(f"{path} does not begin with time")
+    try:
+        data = np.array([[float(text) for text in row] for row in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path} holds a line that is not numbers or has a missing value")
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise ValueError(f"{path} has rows that do not match its {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def rows_from_tables(tables, devices_found):
+    """Device rows from the wrdata tables, which must share one time axis"""
+    time = tables[0]["time"]
+    columns = {}
+    for table in tables:
+        if table["time"].shape != time.shape or np.any(table["time"] != time):
+            raise ValueError("the device files do not share one time axis")
+        columns.update(table)
     rows = []
-    for line in output.splitlines():
-        if not line.startswith("device "):
-            continue
-        fields = line.split()
-        if len(fields) != 6:
-            raise ValueError(f"unparsed line: {line}")
-        cell, path = fields[1], fields[2]
-        rows.append((cell, path.split(".")[-1], float(fields[3]), float(fields[4]), float(fields[5])))
+    for cell, path, model in devices_found:
+        values = []
+        for parameter in PARAMETERS:
+            name = vector(path, model, parameter).lower()
+            if name not in columns:
+                raise ValueError(f"no column {name}")
+            values.append(columns[name])
+        rows.append((cell, path.split(".")[-1], *values))
     if not rows:
-        raise ValueError("ngspice printed no device")
-    return rows
+        raise ValueError("no device to report")
+    return time, rows
 
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    print(f"margins at {corner}")
+    found = probes()
+    files = math.ceil(len(found) * len(PARAMETERS) / 24)
+    print(f"margins at {corner}: {len(found)} devices, transient to {STOP * 1e9:.2f} ns")
+    print(f"  LO {LO_HZ / 1e6:.1f} MHz in quadrature, {LO_PEAK * 1e3:.0f} mV peak from 50 ohm on each line")
+    print(f"  blocker {BLOCKER_HZ / 1e6:.1f} MHz at {BLOCKER_DBM} dBm available from {SOURCE_OHM} ohm differential "
+          f"({blocker_peak() * 1e3:.2f} mV peak on each half, opposite phase)")
+    print(f"  least over {SETTLE * 1e9:.1f} to {STOP * 1e9:.2f} ns, two periods of the {1e-6 / BEAT:.0f} MHz beat, "
+          f"at points where the device carries {ON_CURRENT * 1e6:.0f} uA or more")
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "margins.spice")
         with open(path, "w") as handle:
-            handle.write(deck(corner))
+            handle.write(deck(corner, found))
+
         # Bin multi-finger devices by their finger width, as sign-off runs do
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("set ngbehavior=hsa\nset num_threads=1\n")
+        print("running ngspice")
         run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    if run.returncode != 0:
-        print(run.stdout[-2000:], run.stderr[-2000:], file=sys.stderr)
-        sys.exit("ngspice failed")
-    least = least_margins(parse(run.stdout))
-    print(f"{'cell':10s} {'group':12s} {'least Vds-Vdsat (V)':>20s}  device")
-    for (cell, group), (margin, instance) in sorted(least.items(), key=lambda item: item[1][0]):
-        print(f"{cell:10s} {group:12s} {margin:20.3f}  {instance}")
+        if run.returncode != 0:
+            print(run.stdout[-2000:], run.stderr[-2000:], file=sys.stderr)
+            sys.exit("ngspice failed")
+        try:
+            tables = [read_table(os.path.join(folder, f"devices{index}.txt")) for index in range(files)]
+            time, rows = rows_from_tables(tables, found)
+        except (OSError, ValueError) as error:
+            print(run.stdout[-2000:], file=sys.stderr)
+            sys.exit(f"margins: {error}")
+
+    # Check the beta multiplier left its zero state
+    iref = next(row[4] for row in rows if row[0] == "bias" and row[1] == "xm1")
+    print(f"  bias reference {np.mean(np.abs(iref)) * 1e6:.1f} uA, {len(time)} time points")
+
+    least = least_margins(time, rows)
+    print(f"{'cell':10s} {'group':12s} {'least Vds-Vdsat (V)':>20s}  {'device':10s} {'time (ns)':>10s}")
+    for (cell, group), (margin, instance, moment) in sorted(least.items(), key=lambda item: item[1][0]):
+        print(f"{cell:10s} {group:12s} {margin:20.3f}  {instance:10s} {moment * 1e9:10.3f}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -89,6 +90,35 @@ def chain_figures(table, f_rf, f_if, periods=2):
         "iq_gain_err_db": abs(cg_q - cg_i),
         "iq_phase_err_deg": abs(lead - 90.0),
     }
+
+
+def desense_figures(reference, blocked, f_rf, f_if, periods=2):
+    """Conversion gain lost in each channel under each blocker, against the reference run, in dB
+
+    Every run has the same source EMF, so the loss is the ratio of the baseband tones. The port
+    tone of a blocked run is not used, because the blocker's image at f_rf + f_blocker is not a
+    whole number of cycles of the window, so it leaks about 0.05 dB into that tone at -30 dBm.
+    """
+    if not blocked:
+        raise MeasureError("no blocker record given")
+    figures = {"cg_db": chain_figures(reference, f_rf, f_if, periods)["cg_db"]}
+
+    def baseband(table):
+        time = column(table, "time")
+        return {channel: abs(tone(time, column(table, f"bb{channel}"), f_if, periods)) for channel in "iq"}
+
+    clear = baseband(reference)
+    losses = []
+    for name, table in blocked.items():
+        loaded = baseband(table)
+        for channel in "iq":
+            if clear[channel] == 0 or loaded[channel] == 0:
+                raise MeasureError(f"no {channel} tone in the reference or under blocker {name}")
+            loss = 20 * math.log10(clear[channel] / loaded[channel])
+            figures[f"loss_{name}_{channel}_db"] = loss
+            losses.append(loss)
+    figures["desense_db"] = max(losses)
+    return figures
 
 
 def running_integral(time, value):
@@ -220,6 +250,18 @@ def cmd_chain(args):
     return figures
 
 
+def cmd_desense(args):
+    blocked = {}
+    for text in args.blocked:
+        name, _, path = text.partition(":")
+        if not re.fullmatch(r"\w+", name) or not path:
+            raise MeasureError(f"blocker record {text} is not NAME:PATH")
+        if name in blocked:
+            raise MeasureError(f"blocker {name} given twice")
+        blocked[name] = read_table(path)
+    return desense_figures(read_table(args.reference), blocked, args.frf, args.fif)
+
+
 def cmd_startup(args):
     final_table = read_table(args.final)
     name, low, high = parse_range(args.range)
@@ -307,6 +349,14 @@ def main(argv=None):
     chain.add_argument("--fif", type=float, required=True)
     chain.add_argument("--gain-only", action="store_true")
     chain.set_defaults(run=cmd_chain)
+
+    desense = commands.add_parser("desense", help="conversion gain lost under blockers")
+    desense.add_argument("reference", help="record of the run without a blocker")
+    desense.add_argument("--blocked", action="append", default=[], metavar="NAME:PATH",
+                         help="record of a run with a blocker")
+    desense.add_argument("--frf", type=float, required=True)
+    desense.add_argument("--fif", type=float, required=True)
+    desense.set_defaults(run=cmd_desense)
 
     settle = commands.add_parser("settle", help="settling times against a settled phase before power-down")
     settle.add_argument("data")

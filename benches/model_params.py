@@ -16,9 +16,15 @@ F_LO = 4492.8e6
 BOLTZMANN_T0 = 1.380649e-23 * 290
 SOURCE_OHMS = 100.0
 
-# Compression steps of the deck: end of each level and its measured span
-COMPRESSION_ENDS = (40e-9, 65e-9, 90e-9, 115e-9)
+# Compression steps of the deck: end of each level, measured over the IF period before it
+COMPRESSION_ENDS = (80e-9, 105e-9, 130e-9, 155e-9)
 COMPRESSION_IF = 50e6
+ON_CURRENT = 1e-6
+
+# I/Q balance runs: the IF and the periods measured
+IQ_IF = 50e6
+IQ_SAMPLE_PERIODS = 1
+IQ_CHAIN_PERIODS = 2
 
 # Enable step of the deck
 EN_BIAS_AT = 20e-9
@@ -73,7 +79,7 @@ def one_pole(f_low, gain_low, f_high, gain_high):
 
 
 def mixer_fit(table, if_low=50e6, if_high=250e6, span=40e-9):
-    """Gains and poles of I and Q from the LNA output, and Q's phase error at the lower IF"""
+    """Gains and poles of I and Q from the LNA output"""
     time = column(table, "time")
     gains = {}
     for frequency in (if_low, if_high):
@@ -88,16 +94,97 @@ def mixer_fit(table, if_low=50e6, if_high=250e6, span=40e-9):
         gain, pole = one_pole(if_low, abs(gains[channel, if_low]), if_high, abs(gains[channel, if_high]))
         params[f"{channel}_gain"] = gain
         params[f"{channel}_pole_hz"] = pole
-
-    # The model lags Q by 90 degrees plus the error, after each channel's own pole
-    lead = math.degrees(np.angle(gains["i", if_low] / gains["q", if_low]))
-    pole_lag = math.degrees(math.atan(if_low / params["i_pole_hz"]) - math.atan(if_low / params["q_pole_hz"]))
-    params["q_phase_deg"] = lead - 90 + pole_lag
     return params
 
 
-def compression_fit(table):
-    """Third-order amplitude from the gain at each level: G = G0 (1 - A^2 / A_iip3^2)"""
+def drift_free_tone(time, value, frequency, periods):
+    """Complex peak amplitude at frequency over the last periods, fitted together with a slow drift
+
+    The drift is an offset, a slope and a curvature, so that an output offset that is still
+    settling does not leak into the tone.
+    """
+    span = periods / frequency
+    stop = time[-1]
+    if stop - span < time[0] - 1e-15:
+        raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is shorter than {span:.3g} s")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    count = max(int(64 * periods), int(8 * np.count_nonzero(time >= stop - span)))
+    grid = stop - span + (np.arange(count) + 0.5) * span / count
+    phase = 2 * math.pi * frequency * grid
+    offset = (grid - (stop - span / 2)) / span
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), offset, offset ** 2])
+    cos_part, sin_part = np.linalg.lstsq(basis, np.interp(grid, time, value), rcond=None)[0][:2]
+    return cos_part - 1j * sin_part
+
+
+def iq_balance(table, i_name, q_name, periods, measure=tone):
+    """Q's gain over I's in dB, and I's lead over Q less 90 degrees, at the IF, both signed"""
+    time = column(table, "time")
+    i_out = measure(time, column(table, i_name), IQ_IF, periods)
+    q_out = measure(time, column(table, q_name), IQ_IF, periods)
+    if abs(i_out) == 0 or abs(q_out) == 0:
+        raise MeasureError(f"no I or Q tone at {IQ_IF:.3g} Hz")
+    return db(abs(q_out) / abs(i_out)), math.degrees(np.angle(i_out / q_out)) - 90
+
+
+def iq_fit(params, gain_db, phase_deg):
+    """Q's gain and phase error that give an I/Q balance at the IF, after each channel's pole
+
+    The model lags Q by 90 degrees plus the error, then applies each channel's own pole.
+    """
+    i_pole, q_pole = params["i_pole_hz"], params["q_pole_hz"]
+    pole_ratio = math.hypot(1, IQ_IF / q_pole) / math.hypot(1, IQ_IF / i_pole)
+    pole_lag = math.degrees(math.atan(IQ_IF / i_pole) - math.atan(IQ_IF / q_pole))
+    return {"q_gain": params["i_gain"] * 10 ** (gain_db / 20) * pole_ratio, "q_phase_deg": phase_deg + pole_lag}
+
+
+def iq_spread(nominal, samples):
+    """RMS of the samples' I/Q gain and phase errors about the nominal part's, as (dB, deg)
+
+    The spread is taken about the nominal part, not the samples' mean, because the model draws
+    its parts about the nominal balance.
+    """
+    if len(samples) < 2:
+        raise MeasureError(f"{len(samples)} mismatch samples, the spread needs two or more")
+    if len(set(samples)) < len(samples) or nominal in samples:
+        raise MeasureError("two mismatch samples, or a sample and the nominal part, are identical")
+    gains = np.array([sample[0] for sample in samples]) - nominal[0]
+    phases = np.array([sample[1] for sample in samples]) - nominal[1]
+    return float(np.sqrt(np.mean(gains ** 2))), float(np.sqrt(np.mean(phases ** 2)))
+
+
+def least_headroom(table, start, stop):
+    """Least Vds - Vdsat from start to stop over the devices of a record, where each carries 1 uA or more
+
+    Returns the margin in volts and the device's instance path.
+    """
+    time = column(table, "time")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"headroom record holds nothing from {start:.3g} s to {stop:.3g} s")
+    devices = sorted(name[:-len("[vds]")] for name in table if name.endswith("[vds]"))
+    if not devices:
+        raise MeasureError("headroom record holds no device")
+    least, where = math.inf, ""
+    for device in devices:
+        vds = np.abs(column(table, device + "[vds]")[inside])
+        vdsat = np.abs(column(table, device + "[vdsat]")[inside])
+        current = np.abs(column(table, device + "[id]")[inside])
+        margin = np.where(current >= ON_CURRENT, vds - vdsat, np.inf)
+        if margin.min() < least:
+            least, where = float(margin.min()), device.split(".msky130")[0].removeprefix("@m.")
+    if not math.isfinite(least):
+        raise MeasureError("no device of the headroom record carries current")
+    return least, where
+
+
+def compression_fit(table, headroom):
+    """Third-order amplitude from the gain at each level: G = G0 (1 - A^2 / A_iip3^2)
+
+    The fit holds only while the mixer output stays inside its headroom, so a device of the
+    headroom record that leaves saturation at the top level fails it.
+    """
     time = column(table, "time")
     levels, gains = [], []
     for end in COMPRESSION_ENDS:
@@ -118,8 +205,14 @@ def compression_fit(table):
     iip3 = math.sqrt(-small / slope)
     fitted = small * (1 - np.square(levels) / iip3 ** 2)
     residual = float(np.max(np.abs(20 * np.log10(fitted / np.array(gains)))))
+
+    # Check the top level's headroom
+    margin, device = least_headroom(headroom, COMPRESSION_ENDS[-1] - 1 / COMPRESSION_IF, COMPRESSION_ENDS[-1])
+    if margin < 0:
+        raise MeasureError(f"{device} leaves saturation at the top compression level, Vds - Vdsat {margin:.3f} V")
     return {"iip3_port_v": iip3, "compression_top_db": db(gains[-1] / small),
-            "compression_fit_residual_db": residual}
+            "compression_fit_residual_db": residual, "compression_headroom_v": margin,
+            "compression_headroom_device": device}
 
 
 def enable_fit(table):
@@ -166,6 +259,7 @@ def noise_density(nf_db, port_gain):
 MODEL_KEYS = ("lna_direct_re", "lna_direct_im", "lna_resonant_re", "lna_resonant_im", "lna_pole_hz",
               "lna_pole_imag_hz", "iip3_port_v", "noise_port_v_rthz",
               "i_gain", "i_pole_hz", "q_gain", "q_pole_hz", "q_phase_deg",
+              "iq_gain_sigma_db", "iq_phase_sigma_deg",
               "idd_off_a", "idd_bias_a", "idd_active_a", "t_bias_s", "t_rf_s")
 
 
@@ -173,23 +267,38 @@ def cmd_params(args):
     params = {}
     params.update(lna_fit(read_table(args.lna)))
     params.update(mixer_fit(read_table(args.mixer)))
-    params.update(compression_fit(read_table(args.compression)))
+    params.update(compression_fit(read_table(args.compression), read_table(args.headroom)))
     params.update(enable_fit(read_table(args.enable)))
     nf_db = read_figure(args.noise, "nf_dsb_est_db")
     params["noise_port_v_rthz"] = noise_density(nf_db, params["port_gain"])
+
+    # Nominal I/Q balance as the transistor chain shows it at 50 MHz IF
+    chain = iq_balance(read_table(args.chain_if50), "bbi", "bbq", IQ_CHAIN_PERIODS)
+    params.update(iq_fit(params, *chain))
+
+    # Spread of the mismatch samples about the nominal mixer run
+    nominal = iq_balance(read_table(args.iq), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone)
+    samples = [iq_balance(read_table(path), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone)
+               for path in args.iq_samples]
+    params["iq_gain_sigma_db"], params["iq_phase_sigma_deg"] = iq_spread(nominal, samples)
 
     path = run_path(args.out)
     with open(path, "w") as handle:
         handle.write(f"# umbrx_fe parameters at {args.corner}, written by benches/model_params.py from the\n")
         handle.write("# block runs of the model bench (LNA, mixer with buffers, compression, enable step)\n")
         handle.write(f"# noise from a double-sideband noise figure estimate of {nf_db:.2f} dB (.noise at frozen LO)\n")
+        handle.write("# nominal I/Q balance fitted to the transistor chain at 50 MHz IF, sigmas from\n")
+        handle.write(f"# {len(samples)} fixed-seed mismatch samples of the mixer with its buffers\n")
         for key in MODEL_KEYS:
             handle.write(f"{key} {params[key]:.6e}\n")
     print(f"wrote {path}")
-    for key in ("lna_gain_db", "port_gain", "lna_fit_residual_db", "compression_top_db",
-                "compression_fit_residual_db"):
+    for key in ("lna_gain_db", "port_gain", "lna_fit_residual_db", "compression_fit_residual_db"):
         print(f"  {key:30s} {params[key]:.4g}")
-    return {}
+    print(f"  {'compression_headroom_device':30s} {params['compression_headroom_device']}")
+    return {"compression_top_db": params["compression_top_db"],
+            "compression_headroom_v": params["compression_headroom_v"],
+            "iq_gain_sigma_db": params["iq_gain_sigma_db"], "iq_phase_sigma_deg": params["iq_phase_sigma_deg"],
+            "iq_samples": len(samples)}
 
 
 def read_params(path):
@@ -237,6 +346,16 @@ def cmd_compare(args):
     return figures
 
 
+def cmd_iq(args):
+    """Model against transistor I/Q balance at 50 MHz IF, each run nominal"""
+    model = iq_balance(read_table(args.model), "bb_i", "bb_q", IQ_CHAIN_PERIODS)
+    chain = iq_balance(read_table(args.chain), "bbi", "bbq", IQ_CHAIN_PERIODS)
+    return {"iq_gain_model_db": model[0], "iq_gain_chain_db": chain[0],
+            "iq_gain_fit_err_db": abs(model[0] - chain[0]),
+            "iq_phase_model_deg": model[1], "iq_phase_chain_deg": chain[1],
+            "iq_phase_fit_err_deg": abs(model[1] - chain[1])}
+
+
 def two_tone(time, output, low, high):
     """Amplitudes of the lower tone and of the lower third-order product, over whole periods of the spacing"""
     spacing = high - low
@@ -256,8 +375,29 @@ def available_dbm(emf):
     return 10 * math.log10(emf ** 2 / (8 * SOURCE_OHMS) * 1e3)
 
 
+def chain_iip3(paths, emfs, low, high):
+    """Transistor records, one for each level: input-referred from the source EMF of each tone"""
+    if len(paths) != len(emfs):
+        raise MeasureError(f"{len(paths)} records for {len(emfs)} levels")
+    figures = {}
+    for level, (path, emf) in enumerate(zip(paths, emfs), start=1):
+        table = read_table(path)
+        time = column(table, "time")
+        figures[f"tone_dbm_{level}"] = available_dbm(emf)
+        for channel in ("i", "q"):
+            fundamental, product, _ = two_tone(time, column(table, "bb" + channel), low, high)
+            figures[f"im3_{channel}_dbc_{level}"] = db(product / fundamental)
+            figures[f"iip3_{channel}_dbm_{level}"] = available_dbm(emf * math.sqrt(fundamental / product))
+    figures["iip3_dbm"] = min(value for name, value in figures.items() if name.startswith("iip3_"))
+    return figures
+
+
 def cmd_iip3(args):
-    """Model record: input-referred from the port envelope and the port's share of the EMF"""
+    """Model record: input-referred from the port envelope and the port's share of the EMF
+
+    The transistor chain's two-tone records are measured as by chain-iip3, and the model is
+    judged against the lowest of their figures.
+    """
     table = read_table(args.data)
     time = column(table, "time")
     fundamental, product, span = two_tone(time, column(table, "bb_i"), args.low, args.high)
@@ -267,24 +407,17 @@ def cmd_iip3(args):
         raise MeasureError("no tone at the model's input")
     port_gain = lna_fit(read_table(args.lna))["port_gain"]
     iip3 = port * math.sqrt(fundamental / product)
-    return {"iip3_port_v": iip3, "iip3_dbm": available_dbm(iip3 / port_gain)}
+    figures = {"iip3_port_v": iip3, "iip3_dbm": available_dbm(iip3 / port_gain)}
+
+    chain = chain_iip3(args.chain, args.emf, args.low, args.high)
+    figures.update({"chain_" + name: value for name, value in chain.items() if name != "iip3_dbm"})
+    figures["iip3_chain_dbm"] = chain["iip3_dbm"]
+    figures["iip3_err_db"] = abs(figures["iip3_dbm"] - chain["iip3_dbm"])
+    return figures
 
 
 def cmd_chain_iip3(args):
-    """Transistor records, one for each level: input-referred from the source EMF of each tone"""
-    if len(args.data) != len(args.emf):
-        raise MeasureError(f"{len(args.data)} records for {len(args.emf)} levels")
-    figures = {}
-    for level, (path, emf) in enumerate(zip(args.data, args.emf), start=1):
-        table = read_table(path)
-        time = column(table, "time")
-        figures[f"tone_dbm_{level}"] = available_dbm(emf)
-        for channel in ("i", "q"):
-            fundamental, product, _ = two_tone(time, column(table, "bb" + channel), args.low, args.high)
-            figures[f"im3_{channel}_dbc_{level}"] = db(product / fundamental)
-            figures[f"iip3_{channel}_dbm_{level}"] = available_dbm(emf * math.sqrt(fundamental / product))
-    figures["iip3_dbm"] = min(value for name, value in figures.items() if name.startswith("iip3_"))
-    return figures
+    return chain_iip3(args.data, args.emf, args.low, args.high)
 
 
 def main(argv=None):
@@ -295,6 +428,10 @@ def main(argv=None):
     params.add_argument("--lna", required=True)
     params.add_argument("--mixer", required=True)
     params.add_argument("--compression", required=True)
+    params.add_argument("--headroom", required=True, help="device record of the compression run")
+    params.add_argument("--chain-if50", required=True, help="transistor chain record at 50 MHz IF")
+    params.add_argument("--iq", required=True, help="single-tone mixer record of the nominal part")
+    params.add_argument("--iq-samples", nargs="+", required=True, help="the same record of each mismatch sample")
     params.add_argument("--enable", required=True)
     params.add_argument("--noise", required=True, help="file holding nf_dsb_est_db")
     params.add_argument("--corner", required=True)
@@ -308,9 +445,17 @@ def main(argv=None):
     compare.add_argument("--chain-if250", required=True)
     compare.set_defaults(run=cmd_compare)
 
-    iip3 = commands.add_parser("iip3", help="IIP3 of a model two-tone record")
+    balance = commands.add_parser("iq", help="model against transistor I/Q balance")
+    balance.add_argument("--model", required=True, help="model record at 50 MHz IF, nominal part, no noise")
+    balance.add_argument("--chain", required=True, help="transistor chain record at 50 MHz IF")
+    balance.set_defaults(run=cmd_iq)
+
+    iip3 = commands.add_parser("iip3", help="IIP3 of a model two-tone record against the transistor chain")
     iip3.add_argument("data")
     iip3.add_argument("--lna", required=True, help="LNA record, for the port's share of the source EMF")
+    iip3.add_argument("--chain", nargs="+", required=True, help="transistor two-tone records, one for each level")
+    iip3.add_argument("--emf", type=float, nargs="+", required=True,
+                      help="source EMF of each tone in each transistor record, volts peak")
     iip3.add_argument("--low", type=float, default=50e6)
     iip3.add_argument("--high", type=float, default=60e6)
     iip3.set_defaults(run=cmd_iip3)

@@ -23,16 +23,17 @@ op
 let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "iref_ua = $&iref_ua"
 
-* 50 LO periods; the mean is taken over the last 45
-tran 5p 11.13n 0 10p
-let window_start = 11.13e-9 - 45/4492.8e6
-meas tran idd avg i(vsupply) from=window_start to=11.13e-9
-meas tran idd_bias avg i(vbias) from=window_start to=11.13e-9
-meas tran idd_lna avg i(vlna) from=window_start to=11.13e-9
-meas tran idd_mix avg i(vmix) from=window_start to=11.13e-9
-meas tran idd_bb avg i(vbb) from=window_start to=11.13e-9
+* Average over the last 45 LO periods, after 50 ns in which the LO coupling
+* (5 kohm, 2 pF) settles, because it lifts the output common mode while it charges
+tran 5p 60.02n 0 10p
+let window_start = 60.02e-9 - 45/4492.8e6
+meas tran idd avg i(vsupply) from=window_start to=60.02e-9
+meas tran idd_bias avg i(vbias) from=window_start to=60.02e-9
+meas tran idd_lna avg i(vlna) from=window_start to=60.02e-9
+meas tran idd_mix avg i(vmix) from=window_start to=60.02e-9
+meas tran idd_bb avg i(vbb) from=window_start to=60.02e-9
 let bb_cm = (v(bbip) + v(bbin) + v(bbqp) + v(bbqn))/4
-meas tran bb_cm_mean avg bb_cm from=window_start to=11.13e-9
+meas tran bb_cm_mean avg bb_cm from=window_start to=60.02e-9
 let bb_cm_v = bb_cm_mean
 let idd_ma = -idd*1e3
 let bias_ma = idd_bias*1e3

@@ -66,14 +66,16 @@ let ref_bb4 = @m.xdut.xbias.xm29.msky130_fd_pr__nfet_01v8_lvt[id]
 let lna_p = i(v.xdut.xlna.vllp) + i(v.xdut.xlna.vcore)/2
 let lna_n = i(v.xdut.xlna.vlln) + i(v.xdut.xlna.vcore)/2
 let mix_tail = @m.xdut.xmixer.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmixer.xmtn.msky130_fd_pr__nfet_01v8[id]
-let mix_fold_p = -@m.xdut.xmixer.xmfp.msky130_fd_pr__pfet_01v8_hvt[id]
-let mix_fold_n = -@m.xdut.xmixer.xmfn.msky130_fd_pr__pfet_01v8_hvt[id]
-let mix_switch_p = -@m.xdut.xmixer.xmfp.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xmixer.xmgp.msky130_fd_pr__nfet_01v8_lvt[id]
-let mix_switch_n = -@m.xdut.xmixer.xmfn.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xmixer.xmgn.msky130_fd_pr__nfet_01v8_lvt[id]
-let bb_ip = -@m.xdut.xbbip.xmcs.msky130_fd_pr__pfet_01v8[id]
-let bb_in = -@m.xdut.xbbin.xmcs.msky130_fd_pr__pfet_01v8[id]
-let bb_qp = -@m.xdut.xbbqp.xmcs.msky130_fd_pr__pfet_01v8[id]
-let bb_qn = -@m.xdut.xbbqn.xmcs.msky130_fd_pr__pfet_01v8[id]
+* A PMOS id reads positive from source to drain here, as does an NMOS id from
+* drain to source, so the switch current is the folding id minus the gm id
+let mix_fold_p = @m.xdut.xmixer.xmfp.msky130_fd_pr__pfet_01v8_hvt[id]
+let mix_fold_n = @m.xdut.xmixer.xmfn.msky130_fd_pr__pfet_01v8_hvt[id]
+let mix_switch_p = @m.xdut.xmixer.xmfp.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xmixer.xmgp.msky130_fd_pr__nfet_01v8_lvt[id]
+let mix_switch_n = @m.xdut.xmixer.xmfn.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xmixer.xmgn.msky130_fd_pr__nfet_01v8_lvt[id]
+let bb_ip = @m.xdut.xbbip.xmcs.msky130_fd_pr__pfet_01v8[id]
+let bb_in = @m.xdut.xbbin.xmcs.msky130_fd_pr__pfet_01v8[id]
+let bb_qp = @m.xdut.xbbqp.xmcs.msky130_fd_pr__pfet_01v8[id]
+let bb_qn = @m.xdut.xbbqn.xmcs.msky130_fd_pr__pfet_01v8[id]
 let idd_bias = i(vbias)
 let idd_lna = i(vlna)
 let idd_mix = i(vmix)

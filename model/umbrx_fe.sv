@@ -5,7 +5,8 @@
 module umbrx_fe #(
     parameter string PARAM_FILE = "",
     parameter real   STEP_NS = 0.05,
-    parameter int    SEED = 1
+    parameter int    SEED = 1,
+    parameter int    MISMATCH = 1
 ) (
     input  real  rf_i,
     input  real  rf_q,
@@ -17,18 +18,26 @@ module umbrx_fe #(
 );
 
   localparam real PI = 3.14159265358979;
-  localparam int  PARAM_COUNT = 18;
+  localparam int  PARAM_COUNT = 20;
 
   real direct_re, direct_im, resonant_re, resonant_im, pole_re, pole_im, iip3, noise_density;
-  real i_gain, i_pole, q_gain, q_pole, q_phase;
+  real i_gain, i_pole, q_gain, q_pole, q_phase, iq_gain_sigma, iq_phase_sigma;
   real idd_off, idd_bias, idd_active, t_bias, t_rf;
   real noise_scale = 1.0;
+  int  mismatch = MISMATCH;
+  real q_gain_error_db = 0.0, q_phase_error_deg = 0.0;
+  int  seed = SEED;
+
+  function automatic real gaussian();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
 
   function automatic int param_index(string name);
     string names[PARAM_COUNT] = '{
         "lna_direct_re", "lna_direct_im", "lna_resonant_re", "lna_resonant_im", "lna_pole_hz", "lna_pole_imag_hz",
         "iip3_port_v", "noise_port_v_rthz",
         "i_gain", "i_pole_hz", "q_gain", "q_pole_hz", "q_phase_deg",
+        "iq_gain_sigma_db", "iq_phase_sigma_deg",
         "idd_off_a", "idd_bias_a", "idd_active_a", "t_bias_s", "t_rf_s"};
     for (int k = 0; k < PARAM_COUNT; k++) if (names[k] == name) return k;
     return -1;
@@ -45,6 +54,7 @@ module umbrx_fe #(
     path = PARAM_FILE;
     void'($value$plusargs("umbrx_params=%s", path));
     void'($value$plusargs("umbrx_noise_scale=%f", noise_scale));
+    void'($value$plusargs("umbrx_mismatch=%d", mismatch));
     if (path == "") $fatal(1, "umbrx_fe: no parameter file (+umbrx_params=FILE)");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "umbrx_fe: cannot open %s", path);
@@ -66,11 +76,13 @@ module umbrx_fe #(
         10: q_gain = value;
         11: q_pole = value;
         12: q_phase = value * PI / 180.0;
-        13: idd_off = value;
-        14: idd_bias = value;
-        15: idd_active = value;
-        16: t_bias = value;
-        17: t_rf = value;
+        13: iq_gain_sigma = value;
+        14: iq_phase_sigma = value;
+        15: idd_off = value;
+        16: idd_bias = value;
+        17: idd_active = value;
+        18: t_bias = value;
+        19: t_rf = value;
         default: $fatal(1, "umbrx_fe: unknown parameter %s in %s", name, path);
       endcase
       if (found[index]) $fatal(1, "umbrx_fe: %s is given twice in %s", name, path);
@@ -78,19 +90,26 @@ module umbrx_fe #(
     end
     $fclose(fd);
     if (~&found) $fatal(1, "umbrx_fe: %s lacks %0d of the %0d parameters", path, PARAM_COUNT - $countones(found), PARAM_COUNT);
+    if (iq_gain_sigma < 0.0 || iq_phase_sigma < 0.0) $fatal(1, "umbrx_fe: negative I/Q sigma in %s", path);
+
+    // Draw this part's I/Q errors once, before the noise takes the seed
+    // MISMATCH = 0 or +umbrx_mismatch=0 keeps the nominal part.
+    if (mismatch != 0) begin
+      q_gain_error_db = iq_gain_sigma * gaussian();
+      q_phase_error_deg = iq_phase_sigma * gaussian();
+      q_gain *= 10.0 ** (q_gain_error_db / 20.0);
+      q_phase += q_phase_error_deg * PI / 180.0;
+      $display("umbrx_fe: seed %0d gives I/Q errors of %.4f dB and %.4f deg about the nominal part",
+               SEED, q_gain_error_db, q_phase_error_deg);
+    end
   end
 
   real dt;
-  int  seed = SEED;
   real x_i, x_q, n_i, n_q;
   real r_i = 0.0, r_q = 0.0, v_i, v_q;
   real y_i = 0.0, y_q = 0.0;
   real bias_level = 0.0, rf_level = 0.0;
   real idd_state = 0.0;
-
-  function automatic real gaussian();
-    return $dist_normal(seed, 0, 1000000) / 1.0e6;
-  endfunction
 
   function automatic real settle_step(real settle_time);
     // first order, within 1 % after settle_time

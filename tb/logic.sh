@@ -11,8 +11,8 @@ case $bench in
     top=umbrx_seq_tb
     figure=failures
     sources=(tb/umbrx_seq_tb.sv rtl/umbrx_seq.sv model/umbrx_fe.sv)
-    # The model's noise is off, so its gain can be checked to 0.2 dB
-    plusargs=(+umbrx_params=tests/cases/logic_model_params.txt +umbrx_noise_scale=0)
+    # The model's noise and its I/Q draw are off, so its gain can be checked to 0.2 dB
+    plusargs=(+umbrx_params=tests/cases/logic_model_params.txt +umbrx_noise_scale=0 +umbrx_mismatch=0)
     ;;
   logic_reset)
     top=umbrx_seq_reset

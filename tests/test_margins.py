@@ -1,11 +1,25 @@
 """Tests of the headroom report"""
 
+import math
 import os
 import sys
+import tempfile
 import unittest
+
+import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import margins  # noqa: E402
+
+TIME = np.linspace(0, 1e-9, 101)
+ON = np.full_like(TIME, 1e-3)
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 class GroupTest(unittest.TestCase):
@@ -23,35 +37,119 @@ class GroupTest(unittest.TestCase):
 
 
 class LeastTest(unittest.TestCase):
+    def test_known_answer(self):
+        print("margins: Vds of 0.5 V + 0.2 V cos over 1 ns and Vdsat of 0.1 V give 0.2 V at 0.5 ns, PMOS by magnitude")
+        vds = 0.5 + 0.2 * np.cos(2 * math.pi * TIME / 1e-9)
+        for sign in (1, -1):
+            rows = [("mixer", "xmfp", sign * vds, sign * np.full_like(TIME, 0.1), sign * ON)]
+            margin, device, moment = margins.least_margins(TIME, rows)[("mixer", "mfp")]
+            self.assertAlmostEqual(margin, 0.2, places=9)
+            self.assertEqual(device, "xmfp")
+            self.assertAlmostEqual(moment, 0.5e-9, places=15)
+
     def test_least_in_both_orders(self):
-        print("margins: the least of 0.3 V and 0.1 V is 0.1 V, in either order, PMOS by magnitude")
-        rows = [("lna_core", "xm1p", 0.5, 0.2, 1e-3), ("lna_core", "xm1n", -0.4, -0.3, -1e-3)]
-        for order in (rows, rows[::-1]):
-            margin, device = margins.least_margins(order)[("lna_core", "m1")]
+        print("margins: the least of 0.3 V and 0.1 V is 0.1 V, in either order of devices and of time")
+        ramp = np.linspace(0.3, 0.5, len(TIME))
+        first = ("lna_core", "xm1p", ramp + 0.2, np.full_like(TIME, 0.2), ON)
+        second = ("lna_core", "xm1n", -(ramp[::-1] + 0.3), np.full_like(TIME, -0.5), -ON)
+        for rows in ([first, second], [second, first]):
+            margin, device, moment = margins.least_margins(TIME, rows)[("lna_core", "m1")]
             self.assertAlmostEqual(margin, 0.1)
             self.assertEqual(device, "xm1n")
+            self.assertEqual(moment, TIME[-1])
+        margin, device, moment = margins.least_margins(TIME, [first])[("lna_core", "m1p")]
+        self.assertAlmostEqual(margin, 0.3)
+        self.assertEqual(moment, TIME[0])
 
-    def test_off_devices_are_left_out(self):
-        print("margins: a device carrying under 1 uA is left out")
-        rows = [("bias", "xm16", 0.0, 0.5, 1e-12), ("bias", "xm1", 0.8, 0.1, 40e-6)]
-        self.assertEqual(set(margins.least_margins(rows)), {("bias", "m1")})
+    def test_points_without_current_are_left_out(self):
+        print("margins: points under 1 uA are left out, and a device that never carries 1 uA is too")
+        vds = np.full_like(TIME, 0.8)
+        vds[10] = 0.05
+        current = ON.copy()
+        current[10] = 1e-9
+        vds[20] = 0.4
+        rows = [("bias", "xm1", vds, np.full_like(TIME, 0.1), current),
+                ("bias", "xm16", np.zeros_like(TIME), np.full_like(TIME, 0.5), np.full_like(TIME, 1e-12))]
+        least = margins.least_margins(TIME, rows)
+        self.assertEqual(set(least), {("bias", "m1")})
+        margin, device, moment = least[("bias", "m1")]
+        self.assertAlmostEqual(margin, 0.3)
+        self.assertEqual(moment, TIME[20])
 
+    def test_negative_margin_is_kept(self):
+        print("margins: a device in triode keeps its negative margin")
+        rows = [("mixer", "xmdiv", np.full_like(TIME, -0.01), np.full_like(TIME, -0.6), -ON)]
+        margin, _, _ = margins.least_margins(TIME, rows)[("mixer", "mdiv")]
+        self.assertAlmostEqual(margin, -0.59)
 
-class ParseTest(unittest.TestCase):
-    def test_garbled_line_fails(self):
-        print("margins: a garbled device line fails")
+    def test_short_series_fails(self):
+        print("margins: a device with fewer values than time points fails")
+        rows = [("bias", "xm1", np.full(5, 0.8), np.full(5, 0.1), np.full(5, 1e-3))]
         with self.assertRaises(ValueError):
-            margins.parse("device bias xdut.xbias.xm1 0.8 0.1\n")
+            margins.least_margins(TIME, rows)
 
-    def test_no_device_fails(self):
-        print("margins: ngspice output without devices fails")
+
+class ReadTest(unittest.TestCase):
+    DEVICES = [("bias", "xdut.xbias.xm1", "nfet_01v8")]
+    NAMES = [margins.vector("xdut.xbias.xm1", "nfet_01v8", parameter) for parameter in margins.PARAMETERS]
+
+    def table_text(self, rows):
+        return " time " + " ".join(self.NAMES) + "\n" + "".join(" ".join(row) + "\n" for row in rows)
+
+    def test_read(self):
+        print("margins: a wrdata file is read into device rows with cell and instance")
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "devices0.txt", self.table_text(
+                [["0", "0.9", "0.1", "5e-3"], ["1e-12", "0.8", "0.1", "5e-3"], ["2e-12", "0.7", "0.1", "5e-3"]]))
+            time, rows = margins.rows_from_tables([margins.read_table(path)], self.DEVICES)
+        self.assertEqual(list(time), [0, 1e-12, 2e-12])
+        cell, instance, vds, vdsat, current = rows[0]
+        self.assertEqual((cell, instance), ("bias", "xm1"))
+        self.assertEqual(list(vds), [0.9, 0.8, 0.7])
+        self.assertEqual(list(current), [5e-3] * 3)
+
+    def test_garbled_inputs_fail(self):
+        print("margins: a missing value, a word, a nan or time running back fails")
+        cases = [[["0", "0.9", "0.1", "5e-3"], ["1e-12", "0.8", "0.1"], ["2e-12", "0.7", "0.1", "5e-3"]],
+                 [["0", "0.9", "0.1", "5e-3"], ["1e-12", "0.8", "x", "5e-3"], ["2e-12", "0.7", "0.1", "5e-3"]],
+                 [["0", "0.9", "0.1", "5e-3"], ["1e-12", "nan", "0.1", "5e-3"], ["2e-12", "0.7", "0.1", "5e-3"]],
+                 [["0", "0.9", "0.1", "5e-3"], ["2e-12", "0.8", "0.1", "5e-3"], ["1e-12", "0.7", "0.1", "5e-3"]]]
+        with tempfile.TemporaryDirectory() as folder:
+            for rows in cases:
+                path = write(folder, "devices0.txt", self.table_text(rows))
+                with self.assertRaises(ValueError):
+                    margins.read_table(path)
+
+    def test_missing_column_fails(self):
+        print("margins: a device without its id column fails")
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "devices0.txt", " time " + " ".join(self.NAMES[:2]) + "\n0 0.9 0.1\n1e-12 0.8 0.1\n")
+            with self.assertRaises(ValueError):
+                margins.rows_from_tables([margins.read_table(path)], self.DEVICES)
+
+    def test_missing_file_fails(self):
+        print("margins: a missing device file fails")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                margins.read_table(os.path.join(folder, "devices0.txt"))
+
+    def test_time_axes_must_agree(self):
+        print("margins: device files on different time points fail")
+        first = {"time": np.array([0, 1e-12])}
+        second = {"time": np.array([0, 2e-12])}
         with self.assertRaises(ValueError):
-            margins.parse("Error: no such vector\n")
+            margins.rows_from_tables([first, second], [])
 
-    def test_parse(self):
-        print("margins: a device line is read with its cell and instance")
-        rows = margins.parse("device lna_core xdut.xlna.xcore.xm1p 0.9 0.1 5e-3\n")
-        self.assertEqual(rows, [("lna_core", "xm1p", 0.9, 0.1, 5e-3)])
+
+class DeckTest(unittest.TestCase):
+    def test_blocker_level(self):
+        print("margins: -30 dBm available from 100 ohm is 14.14 mV peak on each half source")
+        self.assertAlmostEqual(margins.blocker_peak(), 14.142e-3, delta=0.001e-3)
+
+    def test_window(self):
+        print("margins: the window starts at 50 ns and spans a 700 MHz beat period or more")
+        self.assertGreaterEqual(margins.SETTLE, 50e-9)
+        self.assertGreaterEqual(margins.STOP - margins.SETTLE, 1 / 700e6)
 
 
 if __name__ == "__main__":

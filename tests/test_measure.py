@@ -89,6 +89,79 @@ class ChainTest(unittest.TestCase):
             measure.chain_figures(measure.read_table(path), F_RF, F_IF)
 
 
+def blocked_record(i_peak, q_peak, blocker_peak=0.0, stop=60e-9):
+    """Chain record with a blocker at 5192.8 MHz at the port and its 700 MHz product at baseband"""
+    rng = np.random.default_rng(7)
+    time = np.cumsum(rng.uniform(2e-12, 8e-12, size=int(stop / 5e-12)))
+    time = time[time <= stop]
+    product = 0.5 * blocker_peak * np.cos(2 * math.pi * 700e6 * time + 1.1)
+    rf = 0.004 * np.cos(2 * math.pi * F_RF * time + 0.3) + blocker_peak * np.cos(2 * math.pi * 5192.8e6 * time)
+    bbi = i_peak * np.cos(2 * math.pi * F_IF * time) + product
+    bbq = q_peak * np.cos(2 * math.pi * F_IF * time - math.pi / 2) + product
+    return write_table(["time", "rf", "bbi", "bbq"], [time, rf, bbi, bbq])
+
+
+class DesenseTest(unittest.TestCase):
+    def run_desense(self, reference, blocked):
+        args = measure.argparse.Namespace(reference=reference, blocked=list(blocked), frf=F_RF, fif=F_IF)
+        return measure.cmd_desense(args)
+
+    def test_equal_records_read_zero(self):
+        print("desense: equal records, and a 28 mV blocker with its 700 MHz product, read 0 dB")
+        reference = blocked_record(0.16, 0.16)
+        figures = self.run_desense(reference, [f"5192:{reference}"])
+        self.assertAlmostEqual(figures["desense_db"], 0.0, places=9)
+        self.assertAlmostEqual(figures["cg_db"], 20 * math.log10(40), delta=0.02)
+        figures = self.run_desense(reference, [f"5192:{blocked_record(0.16, 0.16, 0.028)}"])
+        self.assertAlmostEqual(figures["desense_db"], 0.0, delta=0.005)
+
+    def test_loss_sign(self):
+        print("desense: I falls by 1 dB and Q rises by 0.5 dB, the loss reads +1 dB")
+        reference = blocked_record(0.16, 0.16)
+        blocked = blocked_record(0.16 * 10 ** (-1 / 20), 0.16 * 10 ** (0.5 / 20), 0.028)
+        figures = self.run_desense(reference, [f"5192:{blocked}"])
+        self.assertAlmostEqual(figures["loss_5192_i_db"], 1.0, delta=0.02)
+        self.assertAlmostEqual(figures["loss_5192_q_db"], -0.5, delta=0.02)
+        self.assertAlmostEqual(figures["desense_db"], 1.0, delta=0.02)
+
+    def test_rise_does_not_win(self):
+        print("desense: gains that rise by 2 dB and fall by 0.3 dB give a loss of 0.3 dB")
+        reference = blocked_record(0.16, 0.16)
+        blocked = blocked_record(0.16 * 10 ** (2 / 20), 0.16 * 10 ** (-0.3 / 20), 0.028)
+        figures = self.run_desense(reference, [f"5192:{blocked}"])
+        self.assertAlmostEqual(figures["loss_5192_i_db"], -2.0, delta=0.02)
+        self.assertAlmostEqual(figures["desense_db"], 0.3, delta=0.02)
+
+    def test_largest_loss_both_orders(self):
+        print("desense: losses of 0.4 dB and 1.5 dB, the largest wins in either order and channel")
+        reference = blocked_record(0.16, 0.16)
+        small = blocked_record(0.16 * 10 ** (-0.4 / 20), 0.16, 0.028)
+        large = blocked_record(0.16, 0.16 * 10 ** (-1.5 / 20), 0.028)
+        for blocked in ([f"5192:{small}", f"5792:{large}"], [f"5192:{large}", f"5792:{small}"]):
+            figures = self.run_desense(reference, blocked)
+            self.assertAlmostEqual(figures["desense_db"], 1.5, delta=0.02)
+        self.assertAlmostEqual(figures["loss_5192_q_db"], 1.5, delta=0.02)
+        self.assertAlmostEqual(figures["loss_5792_i_db"], 0.4, delta=0.02)
+        self.assertAlmostEqual(figures["loss_5792_q_db"], 0.0, delta=0.02)
+
+    def test_bad_records_fail(self):
+        print("desense: a missing, garbled or unnamed record, or none at all, fails")
+        reference = blocked_record(0.16, 0.16)
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write("time rf bbi bbq\n0 1 2 3\n1e-9 1 two 3\n2e-9 1 2 3\n")
+        handle.close()
+        cases = [("/nonexistent/reference.txt", [f"5192:{reference}"]),
+                 (reference, ["5192:/nonexistent/blocker.txt"]),
+                 (handle.name, [f"5192:{reference}"]),
+                 (reference, [f"5192:{handle.name}"]),
+                 (reference, [reference]),
+                 (reference, [f"5192:{reference}", f"5192:{reference}"]),
+                 (reference, [])]
+        for reference_path, blocked in cases:
+            with self.assertRaises(measure.MeasureError):
+                self.run_desense(reference_path, blocked)
+
+
 class SettleTest(unittest.TestCase):
     def test_known_exponential(self):
         print("settle: tau 50 ns from a 100 ns release settles to 1 % at 100 + 50 ln 100 ns")
@@ -305,6 +378,21 @@ class CommandTest(unittest.TestCase):
         self.assertEqual(code, 0)
         names = [line.split(" = ")[0] for line in out.splitlines()]
         self.assertEqual(names, ["cg_db", "cg_i_db", "cg_q_db", "iq_gain_err_db", "iq_phase_err_deg"])
+
+    def test_desense_prints_figures(self):
+        print("command: desense prints every figure, and fails with no output on a missing record")
+        reference = blocked_record(0.16, 0.16)
+        blocked = blocked_record(0.15, 0.16, 0.028)
+        code, out, _ = self.run_main(["desense", reference, "--blocked", f"5192:{blocked}", "--blocked",
+                                      f"5792:{reference}", "--frf", str(F_RF), "--fif", str(F_IF)])
+        self.assertEqual(code, 0)
+        names = [line.split(" = ")[0] for line in out.splitlines()]
+        self.assertEqual(names, ["cg_db", "loss_5192_i_db", "loss_5192_q_db", "loss_5792_i_db", "loss_5792_q_db",
+                                 "desense_db"])
+        code, out, _ = self.run_main(["desense", reference, "--blocked", "5192:/nonexistent/blocker.txt",
+                                      "--frf", str(F_RF), "--fif", str(F_IF)])
+        self.assertEqual(code, 1)
+        self.assertEqual(out, "")
 
 
 if __name__ == "__main__":
