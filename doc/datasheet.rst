@@ -1,7 +1,7 @@
 umbrx receiver front end
 ========================
 
-umbrx is a receiver front-end hard macro in SKY130 for the UWB radio of a wireless microcontroller. It takes the differential antenna signal in the 4.2 to 4.8 GHz low band, IEEE 802.15.4z channel 3, and delivers I and Q baseband out to 250 MHz into the 0.5 pF sampling capacitors of the ADCs, with at least 18 dB of conversion gain. A resistive-feedback cascode LNA drives one RF transconductor whose current is shared by the I and Q switching quads of a folded Gilbert mixer. Source followers buffer the mixer loads, a beta-multiplier bias feeds every block, and a 48 MHz sequencer powers the macro up in a fixed order and tells the ADC when it may sample.
+umbrx is a receiver front-end hard macro in SKY130 for the UWB radio of a wireless microcontroller. It takes the differential antenna signal in the 4.2 to 4.8 GHz low band, IEEE 802.15.4z channel 3, and delivers I and Q baseband out to 250 MHz into the 0.5 pF sampling capacitors of the ADCs, with at least 18 dB of conversion gain. A resistive-feedback cascode LNA drives one RF transconductor whose current is shared by the I and Q switching quads of a folded Gilbert mixer. The transconductor is a degenerated pair, which gives the chain an IIP3 near -10 dBm and keeps a -30 dBm WLAN blocker from desensitising it. Source followers buffer the mixer loads, a beta-multiplier bias feeds every block, and a 48 MHz sequencer powers the macro up in a fixed order and tells the ADC when it may sample.
 
 Block diagram
 -------------
@@ -11,11 +11,11 @@ Block diagram
             package                     umbrx
    rfp --Lb--+--+ LNA: Rbl, Cin,        +--> I quad --> Rm || Cm --> buffers --> bbip, bbin
              Cpad  M1, M2 (gate at VDD),|
-   rfn --Lb--+--+ Rf + Cf, Rl || Ll --> gm pair --> F+, F- (PMOS folding sources)
+   rfn --Lb--+--+ Rf + Cf, Rl || Ll --> gm pair, degenerated --> F+, F- (PMOS folding sources, Lf)
                                         |
                                         +--> Q quad --> Rm || Cm --> buffers --> bbqp, bbqn
                                              loip loin loqp loqn (AC coupled, 50 ohm)
-   bias: beta multiplier, start-up, power-down --> one reference line per block
+   bias: beta multiplier, start-up, power-down, rf_on --> one reference line per block
    umbrx_seq (48 MHz): wake --> en_bias --> cfg_bias_cycles --> en_rf --> 24 cycles --> ready
 
 The load inductors Ll are outside the LNA core cell. The bondwires and pads belong to the package.
@@ -44,7 +44,7 @@ Pins
      - 1.8 V CMOS, starts the bias block
    * - en_rf
      - input
-     - 1.8 V CMOS, enables the LNA, the mixer and the buffers. No current flows without en_bias.
+     - 1.8 V CMOS, enables the LNA, the mixer and the buffers while en_bias is high. With en_bias low no block draws current, whatever en_rf does.
    * - vdd_bias, vdd_lna, vdd_mix, vdd_bb
      - supply
      - block supplies, to be joined outside the macro
@@ -152,12 +152,12 @@ You start the macro by raising wake. The sequencer raises en_bias 3 to 4 clock e
      - 12
      - clock cycles of the bias state before en_rf. It is written with cfg_write and sampled on entry to the bias state, so a write never changes a wait in progress.
 
-The chain settles within 1 % of its final branch currents and output common modes before ready rises, at every corner: the worst settling time after wake is 643 ns (ss_cold) against a ready time of 807 ns, a margin of 164 ns. These figures hold at the reset count of 12, the only count at which the chain's settling is simulated. The bias block's own supply current settles within 172 ns of en_bias at every corner (ss_hot, t_bias_s of the model bench), so a count below 9 starts the RF blocks on a bias that is still moving.
+The chain settles within 1 % of its final branch currents and output common modes before ready rises, at every corner: the worst settling time after wake is 649.5 ns (ss_cold) against a ready time of 807 ns, a margin of 157 ns. These figures hold at the reset count of 12, the only count at which the chain's settling is simulated. The bias block's own supply current settles within 142 ns of en_bias at every corner (ss_cold, t_bias_s of the model bench), so a count below 7 starts the RF blocks on a bias that is still moving.
 
 Electrical characteristics
 --------------------------
 
-Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless the table says otherwise. "Extracted core" means that run simulates the LNA core from the extraction of its layout and the bias, mixer and buffers from their schematics, with the load inductors, package and sources as lumped models. "Model" means the real-number model with the parameters that the model bench draws from block runs at the same corner. Min and max are over the five corners, and typ is tt. The corner of each extreme is in parentheses.
+Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless the table says otherwise. "Extracted core" means that run simulates the LNA core from the extraction of its layout and the bias, mixer and buffers from their schematics, with the load inductors, the F-node inductor, package and sources as lumped models. "Model" means the real-number model with the parameters that the model bench draws from block runs at the same corner. Min and max are over the five corners, and typ is tt. The corner of each extreme is in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -172,142 +172,149 @@ Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless 
      - Source
    * - Conversion gain, 50 MHz IF
      - lower of I and Q (chain_if50)
-     - 30.2 (ff_hot)
-     - 33.3
-     - 34.4 (ff_cold)
+     - 21.67 (ff_hot)
+     - 24.26
+     - 24.86 (ff_cold)
      - dB
      - extracted core
    * - Conversion gain, 250 MHz IF
      - lower of I and Q (chain_if250)
-     - 29.3 (ff_hot)
-     - 32.1
-     - 33.4 (ff_cold)
+     - 20.74 (ff_hot)
+     - 22.94
+     - 23.80 (ff_cold)
      - dB
      - extracted core
    * - LNA gain, port to LNA output
      - least over 4.2 to 4.8 GHz, 1.2 nH (lna_match)
-     - 22.4 (ss_cold)
-     - 23.4
-     - 24.1 (ff_cold)
+     - 24.08 (ss_cold)
+     - 24.53
+     - 24.80 (ss_hot)
      - dB
      - extracted core
    * - LNA noise figure
      - worst over 4.2 to 4.8 GHz (lna_noise)
      - 2.23 (ff_cold)
-     - 3.39
-     - 4.42 (ss_hot)
+     - 3.37
+     - 4.40 (ss_hot)
      - dB
      - extracted core
    * - Chain noise figure, double sideband, estimate
      - 50 MHz IF, .noise at frozen LO phases (chain_noise)
-     - 3.04 (ff_cold)
-     - 4.32
-     - 5.49 (ss_hot)
+     - 4.08 (ff_cold)
+     - 5.33
+     - 6.45 (ff_hot)
      - dB
      - extracted core
    * - S11
      - worst over 4.2 to 4.8 GHz and 1.08 to 1.32 nH (lna_match)
      -
-     - -9.97
-     - -8.93 (ss_hot)
+     - -11.11
+     - -8.32 (ff_cold)
      - dB
      - extracted core
    * - I/Q gain mismatch
      - 50 MHz IF, worst of 30 mismatch samples at tt (chain_if50)
      -
      -
-     - 0.13
+     - 0.19
      - dB
      - extracted core
    * - I/Q phase error
      - 50 MHz IF, worst of 30 mismatch samples at tt (chain_if50)
      -
      -
-     - 0.38
+     - 0.60
      - deg
      - extracted core
    * - IIP3, two tones
-     - 50 and 60 MHz IF, available power of each tone (model bench)
-     - -21.5 (ss_cold)
-     - -20.7
-     - -20.1 (ff_hot)
+     - 50 and 60 MHz IF, -45 and -35 dBm per tone, available power of each tone, lower of I, Q and both levels (chain_two_tone)
+     - -11.73 (ss_cold)
+     - -9.91
+     - -8.89 (ff_hot)
+     - dBm
+     - extracted core
+   * - IIP3, two tones
+     - as above, from the compression run (model bench)
+     - -11.20 (ss_cold)
+     - -9.49
+     - -8.97 (ff_hot)
      - dBm
      - model
-   * - IIP3, two tones
-     - as above, tt only (``make iip3``)
-     -
-     - -21.6
-     -
-     - dBm
+   * - Gain lost under a blocker
+     - -30 dBm at 5192.8 or 5792.8 MHz, larger of I and Q, 50 MHz IF (blocker)
+     - 0.11 (ff_hot)
+     - 0.14
+     - 0.19 (ss_cold)
+     - dB
      - extracted core
    * - Stability factor mu
      - least of both modes, 10 MHz to 20 GHz (lna_stability)
-     - 1.13 (ss_cold)
-     - 1.15
-     - 1.23 (ff_hot)
+     - 1.12 (ss_cold)
+     - 1.14
+     - 1.21 (ff_hot)
      -
      - extracted core
    * - Wake-up time
      - wake to every branch current and common mode within 1 % (wakeup)
-     - 454 (ff_hot)
-     - 532
-     - 643 (ss_cold)
+     - 469.5 (ff_hot)
+     - 538
+     - 649.5 (ss_cold)
      - ns
      - extracted core
    * - Margin of ready over wake-up
      - ready rises 807 ns after wake at every corner (wakeup)
-     - 164 (ss_cold)
-     - 275
-     - 353 (ff_hot)
+     - 157 (ss_cold)
+     - 269
+     - 337 (ff_hot)
      - ns
      - extracted core
    * - Active supply current
      - LO running (supply_active), tt only
      -
-     - 19.9
+     - 20.27
      -
      - mA
      - extracted core
    * - Active supply current
      - LO static (model bench, idd_active_a)
-     - 12.0 (ss_cold)
-     - 19.7
-     - 35.6 (ff_hot)
+     - 12.3 (ss_cold)
+     - 20.1
+     - 36.2 (ff_hot)
      - mA
      - extracted core
    * - Bias-state supply current
      - en_bias high, en_rf low (model bench, idd_bias_a)
-     - 0.41 (ss_cold)
-     - 0.63
-     - 1.05 (ff_hot)
+     - 0.42 (ss_cold)
+     - 0.64
+     - 1.06 (ff_hot)
      - mA
      - extracted core
    * - Power-down supply current
-     - 1.98 V, 85 C, ff (supply_pd)
+     - 1.98 V, 85 C, ff, larger of en_rf low and high with en_bias low (supply_pd)
      -
      -
-     - 0.10
+     - 0.25
      - uA
      - extracted core
    * - Output common mode
      - en_rf high (supply_active, ``signoff sim`` at each corner)
-     - 1.00 (ff_cold)
-     - 1.02
-     - 1.13 (ff_hot)
+     - 1.07 (ss_cold)
+     - 1.10
+     - 1.25 (ff_hot)
      - V
      - extracted core
    * - Model conversion gain error
      - larger of I and Q, 50 MHz IF (model bench)
-     - 0.13 (ff_hot)
-     - 0.17
-     - 0.21 (ss_cold)
+     - 0.04 (ss_cold)
+     - 0.09
+     - 0.09 (tt)
      - dB
      - model against extracted core
    * - Model conversion gain error
      - larger of I and Q, 250 MHz IF (model bench)
-     - 0.02 (tt)
-     - 0.02
-     - 0.12 (ff_hot)
+     - 0.09 (ss_hot)
+     - 0.19
+     - 0.19 (ff_hot)
      - dB
      - model against extracted core
    * - LNA core area
@@ -318,7 +325,11 @@ Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless 
      - um2
      - layout
 
-The active current is bounded at tt only. The constant-gm bias raises every branch current at the hot and fast corners, which is why the ff_hot current is nearly three times that of ss_cold. The noise figures leave out the gates' resistance, which neither the device models nor the extraction hold. It is about 2.6 ohm per side and adds about 0.14 dB at ss_hot (a lna_noise run with that resistor added). The stretch target of -12 dBm for IIP3 is not met. The mixer's gm pair limits the chain, and no trade of the gain surplus for linearity has been made.
+The active current is bounded at tt only. The constant-gm bias raises every branch current at the hot and fast corners, which is why the ff_hot current is nearly three times that of ss_cold. The noise figures leave out the gates' resistance, which neither the device models nor the extraction hold. It is about 2.6 ohm per side and adds about 0.14 dB at ss_hot (a lna_noise run with that resistor added).
+
+The IIP3 holds from -45 to -30 dBm per tone within 0.3 dB at every corner (``make iip3``), so you can take the chain as cubic up to about -30 dBm per tone. Under a -30 dBm blocker each F node keeps at least 0.14 mA of switch current on the blocker's peaks (ss_cold, isw_min_ma of the blocker bench), so the quads never starve.
+
+The mixer's F-node inductor is a lumped 8 nH model with a Q of 8 at 4.5 GHz and the estimated capacitance of a drawn spiral, 50 fF from each end to the substrate and 30 fF across. Every chain figure above includes that capacitance. No kit device stands behind the inductor. A differential spiral of that value on met5, 6 um wide with six turns, would need an outer diameter of about 190 um, or about 0.036 mm2 before its keep-out, by the modified Wheeler formula. That is two and a half times the LNA core. Without the inductor the conversion gain at tt is about 2.2 dB lower (a block run during design).
 
 The sequencer meets timing with 1.389 ns of setup slack at the slow corner and 0.159 ns of hold slack at the fast corner, with a 5 % derate and no routing violation (flow bench, OpenROAD-flow-scripts on sky130hd).
 
@@ -337,12 +348,12 @@ LNA noise figure and S11 against frequency at each corner, extracted core, with 
 
 .. image:: wakeup_currents.png
 
-Supply current of each block after en_bias (20 ns) and en_rf (270 ns) at tt, with the LO static (the model bench's enable step on the extracted core). With the LO running, as in the wakeup bench, the chain settles within 1 % of its final values 532 ns after wake at tt.
+Supply current of each block after en_bias (20 ns) and en_rf (270 ns) at tt, with the LO static (the model bench's enable step on the extracted core). With the LO running, as in the wakeup bench, the chain settles within 1 % of its final values 538 ns after wake at tt.
 
 Simulation model
 ----------------
 
-model/umbrx_fe.sv is a real-number SystemVerilog model of the macro for top-level simulation in Icarus Verilog. It takes the RF port voltage as its complex envelope about the LO, en_bias and en_rf, and gives the differential I and Q baseband voltages and the supply current. The README lists its ports and parameters, shows an instantiation and tells you how to make the parameter file of each corner with ``make model-params``. Its conversion gain is within 0.21 dB of the transistors at both IFs at every corner (table above). Its noise comes from the double-sideband estimate, and its IIP3 from a stepped-amplitude compression run, so treat both as estimates.
+model/umbrx_fe.sv is a real-number SystemVerilog model of the macro for top-level simulation in Icarus Verilog. It takes the RF port voltage as its complex envelope about the LO, en_bias and en_rf, and gives the differential I and Q baseband voltages and the supply current. The README lists its ports and parameters, shows an instantiation and tells you how to make the parameter file of each corner with ``make model-params``. Its conversion gain is within 0.19 dB of the transistors at both IFs at every corner, and its IIP3 within 0.53 dB of the transistors' two-tone figure (table above). Each instance draws its I/Q errors from its seed with the sigmas of the mixer's mismatch, and MISMATCH = 0 gives the nominal part. Its noise comes from the double-sideband estimate, and its IIP3 from a stepped-amplitude compression run, so treat both as estimates.
 
 Layout
 ------

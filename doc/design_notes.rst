@@ -43,16 +43,51 @@ Folding sources short of headroom
    A resistor-tap switch bias left the folding sources 0.27 V at ss_cold, because pfet_01v8 needs about 0.82 V of |Vgs| at 0.18 um and 0.12 V more at ss_cold. The switch gates are now biased from a divider referred to VDD through a switch-copy diode, near 0.27 V at tt, and the folding sources keep 0.35 V at ss_cold.
 
 F-node capacitance
-   The F nodes carry 0.33 pF, above the 0.3 pF budget, and the current split lost 3.5 to 4.0 dB without a resonator. The lumped inductor between F+ and F- brings the loss to 2.2 to 2.4 dB (``make fnode``, tt).
+   The F nodes carry 0.33 pF, above the 0.3 pF budget, and the current split lost 3.5 to 4.0 dB without a resonator. The lumped inductor between F+ and F- brings the loss to 2.2 to 2.4 dB (``make fnode``, tt). That was with 11 nH and the first-phase gm pair. The inductor is now 8 nH and carries the spiral's own capacitance (see Linearity).
 
 Gate-bias line after ready
-   The gm pair's gate-bias line took 20 uA into a diode and 30 kohm, which charged the two 2 pF coupling capacitors with a time constant near 130 ns. At ss_hot it settled 862 ns after wake, behind ready at 807 ns. The line now takes 100 uA from five bias units into a 5 um diode and 6 kohm, and settles 516 ns after wake at ss_hot (wakeup, signoff sim).
+   The gm pair's gate-bias line took 20 uA into a diode and 30 kohm, which charged the two 2 pF coupling capacitors with a time constant near 130 ns. At ss_hot it settled 862 ns after wake, behind ready at 807 ns. The line now takes 100 uA from five bias units into a 5 um diode and 6 kohm, and settles 516 ns after wake at ss_hot (wakeup, signoff sim). Since the linearity redesign the same 100 uA flows through 1.8 kohm into a switch replica, which sets the line 0.18 V above the F-node level (see Linearity).
 
 Common-mode negative resistance
-   With the LNA core extracted, lna_stability read a common-mode mu of 0.98 at ss_hot between 14 and 40 GHz. In common mode the gm pair follows its gates into the shared tail, whose capacitance turns into negative resistance at the LNA output, and the layout's 50 fF between M2's drain and source strips takes away what margin the schematic had. A 50 ohm poly stopper in each gm gate raises the least mu to 1.13 (lna_stability, signoff run) for 1.1 dB of conversion gain.
+   With the LNA core extracted, lna_stability read a common-mode mu of 0.98 at ss_hot between 14 and 40 GHz. In common mode the gm pair follows its gates into the shared tail, whose capacitance turns into negative resistance at the LNA output, and the layout's 50 fF between M2's drain and source strips takes away what margin the schematic had. A 50 ohm poly stopper in each gm gate raises the least mu to 1.13 (lna_stability, signoff run) for 1.1 dB of conversion gain. The stoppers stay in the degenerated pair, whose tail halves behave the same way in common mode.
 
 Divider current in power-down
-   The switch-bias divider drew 22 uA with en low. An enable PMOS now sits at its top.
+   The switch-bias divider drew 22 uA with en low. An enable PMOS now sits at its top. Its enable still came from en_rf alone, so with en_bias low and en_rf high the macro drew 30.9 uA at ff_hot. The bias block now makes rf_on, the AND of en_bias and en_rf, and every RF block takes its enable from rf_on (supply_pd prints both power-down states).
+
+Linearity
+---------
+
+The first phase left 12 dB of conversion-gain surplus at its worst corner and a two-tone IIP3 of -21.5 dBm. The mixer's gm pair, driven by the LNA's 23 dB of gain, set both the IIP3 and the loss under a 5 GHz blocker. The figures in this section come from block runs of the chain at each corner made while the mixer was redesigned, with the extracted LNA core, unless a bench is named. Those runs are not kept in the repository.
+
+Where the third-order product came from
+   A two-tone run at tt that probed each stage read -52.5 dBc at the LNA output, -30 dBc in the gm pair's drain current and -27 dBc at the baseband with -35 dBm tones. With the gm pair's gates lifted off the LNA and an equal capacitor in their place, the LNA output read -64.7 dBc. The LNA was not the limit. Its output carried the gm pair's nonlinear gate current back through Rf.
+
+Degenerated gm pair
+   The tail was split into two halves with 280 ohm of res_high_po between their drains, so no DC flows in the resistor and the pair keeps its headroom. A first cut with 220 ohm, the 48 um switches and the 11 nH resonator raised the two-tone IIP3 to -10.3 dBm at tt for 7.7 dB less gain, but ss_cold read -12.8 dBm. The baseband product then exceeded the gm pair's own by 7 dB, because the quads add their own third-order term when the signal current approaches the DC switch current.
+
+Tail halves at the edge of triode
+   More degeneration improved ss_cold but left ss_hot at -11.5 dBm. The tail halves sat at 0.277 V of Vds against 0.278 V of Vdsat there, so their output resistance fell to 460 ohm and shunted the degeneration. The gm gates were biased at the F-node replica, which left the pair 0.8 V of Vds it did not need. A copy of the switch replica (Mrs2) and 1.8 kohm now lift the gate line 0.18 V above the F-node level, and every tail half keeps 0.23 V or more above Vdsat.
+
+Input match after the redesign
+   The degenerated pair loads the LNA with less capacitance, so the LNA's gain rose to 25.6 dB and S11 fell to -6.4 dB at ff_cold (lna_match, ``signoff sim``). The load inductors went from 4 to 5.4 nH, which brings S11 back to -8.3 dB at worst. A better match also delivers more of the source's power to the chain, so the IIP3 fell by about 1.7 dB and the gain from the port by about 1.5 dB at every corner.
+
+Switch current at the fast corner
+   The constant-gm bias gives the quads 0.52 mA per F node at ss_cold and 1.38 mA at ff_hot. At ff_hot the conversion from the gm current to the baseband current fell to 0.14 against 0.19 at tt, and the gain there was 3 dB lower than elsewhere. A larger LO or wider switches did not help, but less switch current or a higher F node did. The switch-bias divider now puts f_ref 45 % of the way from the switch Vsg to VDD instead of a third, so the F nodes rise with VDD, which gave 0.6 dB of gain and 2.8 dB of IIP3 at ff_hot. The folding sources then keep 0.13 V above Vdsat at the slow corners (``make margins``, operating point). A reference whose current spreads less over the corners would remove this trade.
+
+Switch current under the blocker
+   The quads must keep switch current on the peaks of a -30 dBm blocker. The folding sources went from 53 to 57 units and the tail halves from 17.5 to 20 units each, which keeps the switch current near 0.9 mA at tt and raises the pair's gm. The least instantaneous switch current under the blocker is printed by the blocker bench.
+
+Buffer noise after the gain cut
+   With 9 dB less gain ahead of them, the buffers' current sources dominated the double-sideband estimate (9.6 dB at tt, 12.1 dB at ff_hot). Each buffer mirrors its 20 uA reference 36 times, so the noise of the replica and of the bias's sink reaches the ADC input. An RC filter (19 kohm, 1 pF) now sits between the replica and the current source. A 39 kohm filter gave 6.2 dB at ff_hot but delayed the buffers' settling to 762 ns after wake at ss_cold, 45 ns before ready, so the smaller resistor was kept. A second switch turns the current source off at once in power-down.
+
+Noise classes of the new devices
+   The chain noise estimate sorts the mixer's devices into those ahead of the quads and the rest. The tail halves, the degeneration resistor and the gate-lift devices were first counted on the baseband side, where their low-frequency noise passes the frozen switches. They now belong to the RF side, as the old tail did.
+
+Two-tone record
+   With 20 ns of settling the two-tone record held the tail of the AC-coupled bias lines, which read as a third-order product near -65 dBc at -45 dBm, and I and Q disagreed by 14 dB. chain_two_tone now settles for 60 ns, after which both levels and both channels agree within a few tenths of a dB.
+
+F-node resonator and the spiral
+   The resonator carries the estimated capacitance of a drawn spiral, 50 fF from each end to the substrate and 30 fF across, and went from 11 to 8 nH to resonate with it. Without the resonator the gain was 2.2 dB lower at tt. An 8 nH differential spiral on met5, 6 um wide with 2 um spacing and six turns, needs an outer diameter of about 190 um by the modified Wheeler formula, or about 0.036 mm2 before its keep-out, two and a half times the LNA core. Its DC resistance of about 16 ohm (met5 at 0.0285 ohm per square) gives a Q near 14 before skin and substrate losses, so the Q of 8 in the schematic is a plausible target but no drawn device stands behind it.
 
 Baseband buffer
 ---------------
@@ -130,9 +165,10 @@ Floating-net marks in the extracted core
    The first ``make model-params`` stopped in every corner, because Magic's extraction ends the lines of floating nets with "**FLOATING", which ngspice reads as a parameter in mid-line. benches/model_corner.sh strips the mark when it gathers the cells. Sign-off's own runs read the extraction through signoff, which was not affected.
 
 Model accuracy and linearity
-   The model's conversion gain is 0.13 to 0.21 dB above the transistor chain at 50 MHz IF and within 0.12 dB at 250 MHz IF at every corner (model bench, ``signoff sim signoff/umbrx.toml model``, 2026-12-20). The 50 MHz excess has the same sign at every corner. One difference between the two is that the LNA's parameters come from .ac with the LO static, while the chain runs with the LO switching. Its share of the excess was not measured.
+   Before the linearity rework the model's gain read 0.13 to 0.21 dB above the transistors at 50 MHz IF, and its IIP3 of -20.7 dBm at tt sat 0.9 dB above the transistors' own two-tone figure (-21.3 to -21.6 dBm). After the rework the old compression run (4 to 40 mV of EMF) hardly compressed the chain, and its first level was taken only 20 ns after the start, while the small-signal gain was still rising by 0.05 dB (tt) to 0.1 dB (ss_cold). The fit then saw too little compression. The compression run now holds its first level for 60 ns and steps to 60 mV, the highest level at which the quad switches stay in saturation at ff_hot (at 70 mV they leave it), and it fails when a switch, the gm pair, a folding source or a buffer source leaves saturation at the top level. The model's IIP3 is then within 0.53 dB of the transistors' two-tone figure at every corner, and its gain within 0.19 dB (model bench, signoff run).
 
-   ``make iip3`` ran a two-tone test of the transistor chain at tt on the extracted core, with tones at 50 and 60 MHz IF and the third-order product at 40 MHz. At -40 dBm of available power in each tone the IIP3 read -21.3 dBm at I and -21.6 dBm at Q, and at -35 dBm it read -21.5 dBm and -21.6 dBm. The model's two-tone IIP3 at tt, from its compression run, is -20.7 dBm (model bench), 0.9 dB above the transistors. Over the corners the model gives -21.5 dBm (ss_cold) to -20.1 dBm (ff_hot). The stretch row asks for -12 dBm. The gm pair of the mixer behind the LNA's 23 dB of gain limits the chain, and the conversion gain has about 12 dB of surplus at its worst corner, so the trade of gain for linearity is left to later work.
+Mismatch samples in the model bench
+   The model bench draws the I/Q sigmas from eight runs of the mixer with its buffers, each with mismatch on and its own seed. With ngspice's ``setseed`` and ``reset`` every sample redrew the header's seed, because signoff's header sets ``.option seed``. Each sample is now a separate run whose header carries its own seed, and the bench fails when two samples or a sample and the nominal part are equal. Mismatch leaves about 10 mV of output offset that still drifts after 60 ns, so the tone is fitted together with an offset, a slope and a curvature.
 
 Planted faults
 --------------
@@ -150,8 +186,11 @@ Each planted fault is a patch that sign-off applies to a copy of the project, an
      - the bias start-up kick switch takes en instead of its inverse
      - bias_start: 100 % at every corner
    * - tests/faults/mixer_load_decimal.patch
-     - the mixer loads Rm drawn 75.1 um long in place of 7.51 um
-     - cg_if250: -14.2 dB (ss_cold) to 5.4 dB over the corners
+     - the mixer loads Rm drawn 94 um long in place of 9.4 um
+     - cg_if250: -26.3 dB (ss_cold) to -9.8 dB over the corners
+   * - tests/faults/mixer_degeneration_width.patch
+     - the degeneration resistor Rdeg drawn 0.4 um wide in place of 4 um
+     - cg_if250: 8.2 dB (ff_hot) to 13.3 dB over the corners
    * - tests/faults/lna_core_cascode_gate.patch
      - the cascode gate straps of M2 drawn 1 um too long, shorting each cascode gate to its input gate
      - lvs of signoff/lna_core.toml
@@ -159,19 +198,19 @@ Each planted fault is a patch that sign-off applies to a copy of the project, an
      - the RF wait loaded with RF_CYCLES - 2, so ready comes 23 cycles after en_rf
      - logic_bench: 28 failures
 
-The mixer fault also moves the model. ``signoff sim signoff/umbrx.toml model --corner tt`` on a patched copy of the work tree gave i_gain and q_gain of 0.046 against 3.18 without the patch (36.8 dB lower), baseband poles of 809 and 836 MHz against 455 and 458 MHz, idd_active_a of 16.2 mA against 19.7 mA and t_rf_s of 379 ns against 225 ns. The model still followed the faulty chain, within 0.10 dB at 50 MHz IF and 0.40 dB at 250 MHz IF (conversion gain of -2.7 dB and -3.6 dB).
+The degeneration fault also moves the model. ``signoff sim signoff/umbrx.toml model --corner tt`` on a patched copy of the work tree gave i_gain and q_gain of 0.241 against 0.957 without the patch (12.0 dB lower) and a model IIP3 of +4.0 dBm against -9.5 dBm. The model still followed the faulty chain's gain within 0.09 dB at 50 MHz IF and 0.30 dB at 250 MHz IF, but its IIP3 missed the chain's two-tone figure (-5.7 dBm) by 9.7 dB, because that chain compresses by only 0.014 dB at the compression run's top level. Under the load fault the model bench stops instead, because a quad switch leaves saturation at the top compression level (Vds - Vdsat of -0.45 V at tt), so no parameters are written for that chain.
 
 Weak points
 -----------
 
-The margin of ready over settling is least at ss_cold, 164 ns (signoff run), where the LNA halves settle 336 ns after en_rf, 14 ns under the 350 ns at which the plan adds a switch across Rb. The noise figure reads 4.42 dB at ss_hot on the extracted core, or about 4.56 dB with the gate-resistance estimate of 0.14 dB. The common-mode stability factor of 1.13 rests on the mixer's gate stoppers, and the mixer's layout will add parasitics that this figure does not hold yet. The active current is 19.9 mA at tt against 22 mA (supply_active, signoff run).
+The signoff run of 2026-12-20 leaves these margins. The two-tone IIP3 is -11.73 dBm at ss_cold, 0.27 dB above the project's -12 dBm row, where the quads' switch current is least. The conversion gain at 50 MHz IF is 21.67 dB at ff_hot, 0.67 dB above the 21 dB that the linearity work kept as its own target and 3.67 dB above the specification, because the switches carry 2.6 times the current of ss_cold there. S11 is -8.32 dB at ff_cold with a 1.32 nH bondwire. The margin of ready over settling is least at ss_cold, 157 ns, where the LNA halves settle 343 ns after en_rf, 7 ns under the 350 ns at which the plan adds a switch across Rb. The noise figure reads 4.40 dB at ss_hot on the extracted core, or about 4.54 dB with the gate-resistance estimate. The common-mode stability factor of 1.12 rests on the mixer's gate stoppers, and the mixer's layout will add parasitics that this figure does not hold yet. The active current is 20.27 mA at tt against 22 mA. At the compression run's top level (60 mV of EMF) the quad switches keep only 16 mV above Vdsat at ff_hot (model bench). The F-node current split reads -3.2 to -4.0 dB over the band at tt (``make fnode``), more than the 3 dB at which the plan adds the resonator, which is already there.
 
 Mismatch and crossed corners
 ----------------------------
 
-``make mismatch`` (2026-12-20, extracted core, 30 fixed-seed samples each) gave a worst I/Q gain mismatch of 0.16 dB (sigma 0.043 dB) and phase error of 0.58 deg (sigma 0.16 deg) at ss_hot, and 0.10 dB (sigma 0.026 dB) and 0.21 deg (sigma 0.049 deg) at ff_cold. bias_startup started in every sample, with a worst error of 0.00005 % (sigma 0.00001 %) at ss_cold and 0.00013 % (sigma 0.00002 %) at ff_hot.
+``make mismatch`` (2026-12-20, extracted core, 30 fixed-seed samples each, after the linearity rework) gave a worst I/Q gain mismatch of 0.32 dB (sigma 0.078 dB) and phase error of 1.22 deg (sigma 0.29 deg) at ss_hot, and 0.12 dB (sigma 0.033 dB) and 0.20 deg (sigma 0.057 deg) at ff_cold. Before the rework the same run gave 0.16 dB and 0.58 deg at ss_hot. The ss_hot figures are within the limits but above half of them. chain_if50 measures from 20 to 60 ns while the output offsets left by mismatch still drift, and a mixer run of the model bench read sample phase errors of 0.20 and 0.39 deg at 60 ns that fell to 0.06 and 0.05 deg at 160 ns, so part of the spread is the measurement's. It was not rerun with a longer record. bias_startup started in every sample, with a worst error of 0.00002 % (sigma 0.000003 %) at ss_cold and 0.0008 % (sigma 0.0002 %) at ff_hot.
 
-``make crossed`` ran the shortest benches of each block at the ten corners of benches/crossed.toml twice: on the schematic netlists while the core was being drawn, before the gate stoppers, and on the extracted core with them. Nothing failed in either run. The least margins of the second run were S11 at -8.7 dB (ff, 1.98 V, 85 C, high resistance and capacitance), mu at 1.12 (ss, 1.62 V, -20 C, low resistance and capacitance) and the noise figure at 4.05 dB (ss, 1.98 V, 85 C).
+``make crossed`` ran the shortest benches of each block at the ten corners of benches/crossed.toml twice: on the schematic netlists while the core was being drawn, before the gate stoppers, and on the extracted core with them. Nothing failed in either run. The least margins of the second run were S11 at -8.7 dB (ff, 1.98 V, 85 C, high resistance and capacitance), mu at 1.12 (ss, 1.62 V, -20 C, low resistance and capacitance) and the noise figure at 4.05 dB (ss, 1.98 V, 85 C). After the linearity rework it ran once more on the extracted core (2026-12-20, 11 min 4 s), and again nothing failed. The least margins were cg_if250 at 19.3 dB (ff, 1.62 V, 85 C), mu at 1.11 (ss, 1.62 V, -20 C, low resistance and capacitance) and the noise figure at 4.03 dB (ss, 1.98 V, 85 C).
 
 Run times
 ---------
@@ -233,3 +272,5 @@ Each bench of the chain was timed once at ss_cold with ``signoff sim`` on the ex
 On the schematic, before the core was drawn, wakeup took 352 s at ss_cold, so the merged extraction leaves the chain's run time nearly unchanged. A whole ``signoff run signoff/umbrx.toml`` with the planted fault took 9 min 29 s of wall time and 51.7 CPU minutes on 8 cores in the work tree, and ``signoff run signoff/lna_core.toml`` took 24 s. The whole of ``.ci/run`` on a clean clone with an empty HOME, which builds the layout and runs both configurations, took 8 min 58 s of wall time and 47.4 CPU minutes on 8 cores. None of these was timed on 2 cores.
 
 With the model, chain_noise, logic and flow benches and three planted faults, ``signoff run signoff/umbrx.toml`` took 11 min 28 s of wall time and 78.9 CPU minutes on 8 cores in the work tree (2026-12-20), and ended SIGNOFF PASS. The model bench's ss_cold run spends about 78 s in its block runs, 38 s in chain_noise's deck, 11 s in Icarus and 41 s in the two chain runs. The whole of ``.ci/run`` on a clean clone with an empty HOME at 461c62b took 12 min 30 s of wall time and 80.4 CPU minutes on 8 cores, and ended SIGNOFF PASS on both configurations.
+
+The linearity rework added chain_two_tone, blocker and the model bench's two-tone and mismatch runs, and it lengthened supply_active. Their times at ss_cold were taken with ``signoff sim`` while other runs shared the machine: chain_two_tone 108 s (``minutes`` 10), blocker 87 s (6), supply_active 21 s (2), supply_pd 7 s (2), the model bench 332 s with nothing else running (24), and wakeup 564 s with two other workers' runs beside it (20). The whole ``signoff run signoff/umbrx.toml`` in the work tree then took 19 min 21 s of wall time and 128.5 CPU minutes on 8 cores (2026-12-20) and ended SIGNOFF PASS, with the three planted faults caught in 92 s.

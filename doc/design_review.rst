@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of umbrx was read against its specification before design work started, and each fault below was shown with a failing case. The table keeps the case, its severity, the fix now in the design and the bench or run that covers it. Runs named "signoff run" are ``signoff run signoff/umbrx.toml`` at all five corners. Since the LNA core was drawn, that run simulates lna_core from the project's own extraction of its layout and the other blocks from their schematics. Findings R1 to R11 come from the first review of the plan, C1 to C3 from a second reading of the plan and the specification, and D1 to D9 from a review of the landed chain and of the plans for its layout, the model and the logic.
+The plan of umbrx was read against its specification before design work started, and each fault below was shown with a failing case. The table keeps the case, its severity, the fix now in the design and the bench or run that covers it. Runs named "signoff run" are ``signoff run signoff/umbrx.toml`` at all five corners. Since the LNA core was drawn, that run simulates lna_core from the project's own extraction of its layout and the other blocks from their schematics. Findings R1 to R11 come from the first review of the plan, C1 to C3 from a second reading of the plan and the specification, D1 to D9 from a review of the landed chain and of the plans for its layout, the model and the logic, and E1 to E5 and the F-node inductor from a review of the design as built against the specification, before its linearity was reworked.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of umbrx was read against its specification before design work started,
      - critical
      - A 20 uA replica and a Miller-multiplied gate capacitance put LNA settling at 1.0 to 2.2 us after en_rf, after ready.
      - Parallel load, Rb of 3 kohm and a replica fed by a dedicated reference line.
-     - wakeup.t_settle_ns with t_lna_p_ns and t_lna_n_ns in the signoff run. With Rb at 1.5 kohm (D5) the extracted LNA settles 336 ns after en_rf at ss_cold, the slowest corner, under the 350 ns at which the plan adds a switch across Rb, so the switch is not built.
+     - wakeup.t_settle_ns with t_lna_p_ns and t_lna_n_ns in the signoff run. With Rb at 1.5 kohm (D5) the extracted LNA settles 343 ns after en_rf at ss_cold (649.5 ns after wake), the slowest corner, under the 350 ns at which the plan adds a switch across Rb, so the switch is not built.
    * - R5
      - major
      - Millimetre-wide PMOS folding sources with 20 uA into their gate line take 200 to 1000 ns after en_rf.
@@ -40,13 +40,13 @@ The plan of umbrx was read against its specification before design work started,
    * - R6
      - major
      - The gain budget had no loss at the F nodes, where 0.3 to 0.75 pF passes only 52 to 65 % of the RF current to the quads.
-     - A lumped 11 nH inductor with Q = 8 and a MIM in series between F+ and F- resonates the F-node capacitance.
-     - ``make fnode`` (benches/mixer_fnode.spice) prints the switch-to-gm current ratio at 4.2, 4.5 and 4.8 GHz, averaged over six frozen LO phases: -2.2, -2.3 and -2.4 dB at tt. chain_if50 at ss_hot in the signoff run.
+     - A lumped inductor with Q = 8 and a MIM in series between F+ and F- resonates the F-node capacitance, 11 nH at first and 8 nH since the linearity rework added the spiral's own capacitance (Lf below).
+     - ``make fnode`` (benches/mixer_fnode.spice) prints the switch-to-gm current ratio at 4.2, 4.5 and 4.8 GHz, averaged over six frozen LO phases: -3.2, -3.6 and -4.0 dB at tt with the 8 nH resonator, the spiral's capacitance and the 72 um switches of the linearity rework (-2.2 to -2.4 dB before it). chain_if50 at every corner in the signoff run.
    * - R7
      - major
      - Headroom was checked at ss_cold only, while the constant-gm bias raises currents at hot corners.
      - The parallel load takes the DC drop off Rl. Headroom is listed at every corner.
-     - ``make margins CORNER=...`` at the operating point with the LO static; chain_if50 at ss_hot and ff_hot in the signoff run; the model bench's stepped-amplitude compression run at every corner, whose top level (40 mV of EMF) compresses the gain by 2.0 to 2.8 dB.
+     - ``make margins CORNER=...`` over a transient with the LO running and a -30 dBm blocker (E2); chain_if50 at ss_hot and ff_hot in the signoff run; the model bench's stepped-amplitude compression run at every corner, which fails when a switch, the gm pair, a folding source or a buffer source leaves saturation at its top level (60 mV of EMF).
    * - R8
      - major
      - Wake-up with the LO running, a 100 us ramp with the LO running and the planted faults came to 145 to 285 CPU minutes.
@@ -61,12 +61,12 @@ The plan of umbrx was read against its specification before design work started,
      - minor
      - Compression at -22 dBm gives an IIP3 of -12.4 dBm, under the stretch row.
      - Compression target of -21 dBm at tt.
-     - model.iip3_dbm at every corner (stretch row iip3_model): -20.1 to -21.5 dBm in the signoff run, under the stretch row. D9 gives the transistors' own figure.
+     - model.iip3_dbm at every corner (stretch row iip3_model): -11.2 dBm (ss_cold) to -9.0 dBm in the signoff run, after the linearity rework (E1). chain_two_tone gives the transistors' own figure.
    * - R11
      - minor
      - Narrow Rm heads give 0.25 dB of I/Q gain sigma. Wide PMOS sources at Vgs = 0 leak about 2.5 nA/um at ff_hot.
      - Rm is 3 um wide. The folding sources are hvt and every source is switched off in power-down.
-     - chain_if50.iq_gain_err_db over 30 samples (0.15 dB worst) and supply_pd.idd_ua at ff_hot (0.12 uA) in the signoff run.
+     - chain_if50.iq_gain_err_db over 30 samples (0.19 dB worst) and supply_pd.idd_ua at ff_hot (0.25 uA) in the signoff run.
    * - C1
      - major
      - A bias that never starts could pass wakeup and bias_startup, because the final values came from the same run and a signed error of -100 % passes a lone maximum.
@@ -81,12 +81,12 @@ The plan of umbrx was read against its specification before design work started,
      - major
      - A signed model gain error passes however low the model's gain is.
      - cg_err_if50_db and cg_err_if250_db of the model bench are each the larger of the absolute model-to-transistor differences in I and Q, in dB.
-     - tests/test_model_params.py checks the error with the model above and below the transistors in either channel, and a missing or garbled record. model_cg_if50 and model_cg_if250 in the signoff run: 0.21 dB (ss_cold) and 0.12 dB (ff_hot) at worst.
+     - tests/test_model_params.py checks the error with the model above and below the transistors in either channel, and a missing or garbled record. model_cg_if50 and model_cg_if250 in the signoff run: 0.09 dB (tt) and 0.19 dB (ff_hot) at worst, after the linearity rework, and earlier 0.21 dB (ss_cold) and 0.12 dB (ff_hot) at worst.
    * - D1
      - critical
      - The layout's parasitics were not budgeted: about 45 fF on inp from Cin's bottom plate, 17 fF on fp and 30 fF on gp. With them in the schematic, S11 read -6.8 dB at ss_cold with 1.08 nH and the noise figure 4.90 dB at ss_hot.
      - The estimates went into the schematic before drawing. M1 and M2 went from 100 fingers of 4 um to 50 fingers of 4.8 um at the same current, which halves the gate capacitance that pulls the input resistance down at the fast corners, and Rf and Rl went to 870 and 640 ohm. With the estimates, S11 read -9.3 dB and the noise figure 4.21 dB at their worst corners (lna_match and lna_noise, signoff sim at each corner).
-     - lna_match.s11_max_db and lna_noise.nf_max_db in the signoff run on the extracted core: -8.93 dB (ss_hot, 1.08 nH) and 4.42 dB (ss_hot).
+     - lna_match.s11_max_db and lna_noise.nf_max_db in the signoff run on the extracted core: -8.32 dB (ff_cold, 1.32 nH) and 4.40 dB (ss_hot), with the 5.4 nH load inductors of the linearity rework.
    * - D2
      - critical
      - signoff's own extraction keeps every finger as a device, so the chain would hold about 520 MOSFETs, chain_if50 would run about five times slower and wakeup would pass its time-out.
@@ -96,7 +96,7 @@ The plan of umbrx was read against its specification before design work started,
      - major
      - Gate resistance is in neither the device models nor the capacitance-only extraction, and adds a noise factor of about 4 Rg / Rs.
      - Every M1 and M2 gate is contacted at both ends. For 50 fingers of 4.8 um that gives about 2.6 ohm per side, worth 0.14 dB, found by adding that resistor to the schematic in a lna_noise run at ss_hot.
-     - lna_noise.nf_max_db on the extracted core, 4.42 dB at ss_hot, stays under 5 dB by more than the estimate. The README gives the estimate beside the figure.
+     - lna_noise.nf_max_db on the extracted core, 4.40 dB at ss_hot, stays under 5 dB by more than the estimate. The README gives the estimate beside the figure.
    * - D4
      - major
      - wakeup probed the LNA transistors inside lna_core, which the extraction renumbers, so the bench would stop with an error.
@@ -106,7 +106,7 @@ The plan of umbrx was read against its specification before design work started,
      - major
      - ready rose 807 ns after wake while the mixer's gate-bias line settled at 862 ns (ss_hot), so the ADC could sample before the chain had settled.
      - The mixer's gate-bias line takes 100 uA from five bias units into a 5 um diode and 6 kohm, five times faster than before, and the LNA gate line Rb went from 3 to 1.5 kohm. wakeup prints ready_margin_ns, held at 0 or more at every corner by the project's own row ready_margin.
-     - wakeup.ready_margin_ns in the signoff run on the extracted core: 164 ns at ss_cold, the least over the corners.
+     - wakeup.ready_margin_ns in the signoff run on the extracted core: 157 ns at ss_cold, the least over the corners.
    * - D6
      - major
      - Mismatch was run at tt only, while the specification asks for corners and mismatch over 1.62 to 1.98 V and -20 to 85 C.
@@ -116,7 +116,7 @@ The plan of umbrx was read against its specification before design work started,
      - major
      - lna_stability drove the differential mode only, while the common-mode half circuit closes the same loop through the mixer's shared tail.
      - lna_stability adds the common-mode two-port (both pads driven together, both outputs together) and mu_min is the least of both modes. On the extracted core the common mode read 0.98 at ss_hot, because the gm pair follows its input in common mode and its tail capacitance turns into negative resistance above 14 GHz. 50 ohm poly gate stoppers in the gm pair raise it to 1.13 for 1.1 dB of conversion gain.
-     - lna_stability.mu_min (with mu_dm_min and mu_cm_min) in the signoff run on the extracted core: 1.13 at ss_cold.
+     - lna_stability.mu_min (with mu_dm_min and mu_cm_min) in the signoff run on the extracted core: 1.12 at ss_cold.
    * - D8
      - major
      - The model's parameters could not reach the logic testbench or the MCU team, because benches share no results, and the wake-up delay and state currents had no block run.
@@ -126,4 +126,34 @@ The plan of umbrx was read against its specification before design work started,
      - minor
      - The chain's two-tone IIP3 on transistors is about -20.6 dBm at tt, under the stretch row's -12 dBm, while the conversion gain has about 10 dB of surplus at its worst corner.
      - Recorded by a two-tone run of the transistor chain (``make iip3``). No redesign is planned for it. D1's resize raised the LNA's gain by about 3 dB (lna_gain_min_db of lna_match), which can only lower the figure.
-     - ``make iip3`` at tt on the extracted core: -21.3 to -21.6 dBm at -40 and -35 dBm per tone. The model's iip3_dbm at tt is -20.7 dBm (model bench). Both are in the design notes.
+     - ``make iip3`` at tt on the extracted core: -21.3 to -21.6 dBm at -40 and -35 dBm per tone, before the rework. The trade was made later (E1), and the row iip3_two_tone now holds chain_two_tone at -12 dBm or more at every corner.
+   * - E1
+     - major
+     - A -30 dBm tone at 5192.8 MHz lowered the 50 MHz gain from 33.37 to 31.25 dB at tt and from 33.11 to 30.58 dB at ss_cold. The LNA's gain rose above the band, and the gm pair swung 0.22 to 2.33 mA while each F node carried 0.55 mA of switch current, so the quads starved on the blocker's peaks.
+     - The gm pair is degenerated by 280 ohm between two tail halves, which gives up 9 dB of gain for about 10 dB of IIP3. The LNA's load inductors went from 4 to 5.4 nH to keep the match, and the switch current stays near 0.9 mA per F node at tt.
+     - blocker (project row blocker, at most 1 dB, every corner): 0.19 dB at ss_cold at worst in the signoff run, with at least 0.14 mA of instantaneous switch current left under the blocker (ss_cold, isw_min_ma). chain_two_tone (row iip3_two_tone, at least -12 dBm): -11.73 dBm at ss_cold and -8.89 dBm at ff_hot.
+   * - E2
+     - minor
+     - The gm pair's gate was I x Rbias (1.282 V at ss_cold, 1.655 V at ff_hot) while the F nodes stayed near 1.22 V, so the pair kept 0.119 V of Vds - Vdsat at ff_hot with the LO running and none under the blocker. ``make margins`` solved an operating point with the LO static.
+     - The gate line is now a copy of the F-node switch replica plus 0.18 V (100 uA through 1.8 kohm), so it follows the F nodes over the corners. ``make margins`` takes the least Vds - Vdsat of each group over a transient with the LO running and the blocker.
+     - ``make margins`` at every corner (design notes): the least margin of any saturated mixer group is 0.10 V (ff_hot, a quad switch on the blocker's peak), and the tail halves and gm pair keep more than that everywhere.
+   * - E3
+     - minor
+     - With en_bias low and en_rf high the macro drew 30.9 uA at ff_hot, 30.3 uA of it in the switch-bias divider that en_rf alone enabled.
+     - The bias block makes rf_on, the AND of en_bias and en_rf, and rf_on enables the LNA, the mixer and the buffers.
+     - supply_pd prints both power-down states and takes the larger: 0.246 uA at ff_hot with en_rf high and 0.246 uA with it low (signoff run, row idd_pd).
+   * - E4
+     - minor
+     - wakeup computed the switch current as the negated sum of the folding and gm currents, so its 1 % band was five times too wide. supply_active averaged inside the LO coupling's 10 ns settling, so bb_cm_v read high.
+     - The switch current is the folding current minus the gm current, with the PMOS sign checked by tests/test_current_sign.py on known devices. supply_active averages the last 45 LO periods after 50 ns.
+     - wakeup at ss_cold: the switch currents settle 325 ns after wake, and the chain 649.5 ns after wake (signoff run). supply_active reads bb_cm_v of 1.065 V at ss_cold. ``make test`` runs the sign test.
+   * - E5
+     - minor
+     - The model's I/Q imbalance was a fitting residue (0.005 dB and -0.166 deg at ss_cold against 0.008 dB and 0.012 deg on transistors) and carried no mismatch, while mismatch reaches 0.16 dB and 0.58 deg.
+     - The model bench runs the mixer with its buffers at eight fixed seeds and writes the sigmas of the I/Q gain and phase errors into the parameter file. Each model instance draws its errors once from its seed. The nominal imbalance is fitted to the bench's own chain_if50 run.
+     - model bench, project rows model_iq_gain and model_iq_phase (at most 0.05 dB and 0.1 deg): below 1e-6 dB and 2e-4 deg in the signoff run, with sigmas of 0.032 to 0.039 dB and 0.037 to 0.088 deg over the corners.
+   * - Lf
+     - minor
+     - The F-node inductor is a lumped 11 nH with Q = 8, and no kit device stands behind it.
+     - The schematic now carries the estimated capacitance of a drawn spiral (50 fF from each end to the substrate, 30 fF across), and the inductor went to 8 nH to resonate with it. The datasheet gives the area of such a spiral, about 0.036 mm2 before its keep-out.
+     - Every chain bench in the signoff run includes the spiral's capacitance, so cg_if50 (21.67 dB at worst, ff_hot) is the gain with it. Without the resonator the gain at tt was 2.2 dB lower (design notes).

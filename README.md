@@ -1,16 +1,16 @@
 # umbrx
 
-umbrx is a receiver front-end hard macro in SKY130 for the UWB radio of a wireless microcontroller. It takes the differential antenna signal in the 4.2 to 4.8 GHz low band (IEEE 802.15.4z channel 3, LO at 4492.8 MHz) and delivers I and Q baseband out to 250 MHz into the ADC's 0.5 pF sampling capacitors. A resistive-feedback LNA drives one RF transconductor whose current is shared by the I and Q switching quads of a folded Gilbert mixer. Source followers buffer the mixer loads, a beta-multiplier bias feeds every block, and a 48 MHz sequencer powers the macro up in a fixed order.
+umbrx is a receiver front-end hard macro in SKY130 for the UWB radio of a wireless microcontroller. It takes the differential antenna signal in the 4.2 to 4.8 GHz low band (IEEE 802.15.4z channel 3, LO at 4492.8 MHz) and delivers I and Q baseband out to 250 MHz into the ADC's 0.5 pF sampling capacitors. A resistive-feedback LNA drives one RF transconductor whose current is shared by the I and Q switching quads of a folded Gilbert mixer. The transconductor is a degenerated pair, which trades part of the chain's gain for an IIP3 near -10 dBm and keeps a -30 dBm WLAN blocker from desensitising the receiver. Source followers buffer the mixer loads, a beta-multiplier bias feeds every block, and a 48 MHz sequencer powers the macro up in a fixed order.
 
 ```
           package (bench)               umbrx
  rfp --Lb--+--+ lna_core: Rbl, Cin,     +--> I quad --> Rm||Cm --> bbuf x2 --> bbip, bbin
            Cpad  M1, M2 (gate at VDD),  |
- rfn --Lb--+--+ Rf+Cf, Rl || Ll ------> gm pair --> F+, F- (PMOS folding sources, Lf)
+ rfn --Lb--+--+ Rf+Cf, Rl || Ll ------> gm pair, 280 ohm between tail halves --> F+, F- (PMOS folding sources, Lf)
                                         |
                                         +--> Q quad --> Rm||Cm --> bbuf x2 --> bbqp, bbqn
                                              loip loin loqp loqn (AC coupled, 50 ohm)
- bias: beta multiplier, start-up, power-down --> one reference line per consumer
+ bias: beta multiplier, start-up, power-down, rf_on = en_bias and en_rf --> one reference line per consumer
  umbrx_seq (48 MHz): wake --> en_bias --> 12 cycles --> en_rf --> 24 cycles --> ready
 ```
 
@@ -20,79 +20,96 @@ umbrx is a receiver front-end hard macro in SKY130 for the UWB radio of a wirele
 |---|---|---|---|
 | rfp, rfn | input | 0 V DC, coupled inside | RF from the package, 100 ohm differential source, 4.2 to 4.8 GHz |
 | loip, loin, loqp, loqn | input | 250 mV peak from 50 ohm each, coupled inside | quadrature LO at 4492.8 MHz, Q leading I by 90 degrees |
-| bbip, bbin, bbqp, bbqn | output | 1.00 to 1.13 V common mode | I and Q baseband into 0.5 pF each, pulled to vss while en_rf is low |
+| bbip, bbin, bbqp, bbqn | output | 1.07 to 1.25 V common mode | I and Q baseband into 0.5 pF each, pulled to vss while en_rf or en_bias is low |
 | en_bias | input | 1.8 V CMOS | starts the bias block |
-| en_rf | input | 1.8 V CMOS | enables the LNA, the mixer and the buffers; no current flows without en_bias |
+| en_rf | input | 1.8 V CMOS | enables the LNA, the mixer and the buffers while en_bias is high |
 | vdd_bias, vdd_lna, vdd_mix, vdd_bb | supply | 1.62 to 1.98 V | block supplies, joined outside the macro |
 | vss | supply | 0 V | common ground |
 
-The output common mode is bb_cm_v of supply_active (`signoff sim` at each corner on the extracted core): 1.02 V at tt, least 1.00 V at ff_cold and greatest 1.13 V at ff_hot. The sequencer umbrx_seq takes clk (48 MHz), rst_n, wake, cfg_write and cfg_bias_cycles[5:0], and drives en_bias, en_rf and ready.
+The output common mode is bb_cm_v of supply_active (`signoff sim` at each corner on the extracted core): 1.10 V at tt, least 1.07 V at ss_cold and greatest 1.25 V at ff_hot. The bias block passes en_rf to the RF blocks only while en_bias is high, so en_rf alone draws no current. The sequencer umbrx_seq takes clk (48 MHz), rst_n, wake, cfg_write and cfg_bias_cycles[5:0], and drives en_bias, en_rf and ready.
 
 ## Results
 
-The figures come from two runs of 2026-12-20 at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). "Extracted core" is `signoff run signoff/umbrx.toml`, which simulates lna_core from the project's own extraction of its layout and the bias, the mixer and the buffers from their schematics. "Schematic" is `signoff run` on a copy of that configuration without lna_core's layout keys and without the planted faults, made in the build folder and not committed, before the model, logic and flow benches existed. Those rows have a figure from the extracted-core run only. The mismatch rows use 30 fixed-seed samples at tt. The last `signoff run signoff/umbrx.toml` in the work tree (2026-12-20) ended SIGNOFF PASS and caught all three of its planted faults.
+The figures come from `signoff run signoff/umbrx.toml` of 2026-12-20 in the work tree, at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). That run simulates lna_core from the project's own extraction of its layout and the bias, the mixer and the buffers from their schematics, so signoff reads each row as "met on the schematic". It ended SIGNOFF PASS, and each of its three planted faults failed its row. The mismatch rows use 30 fixed-seed samples at tt. Rows marked "own" are the project's own and not limits of the specification.
 
-| Figure | Limit | Schematic | Extracted core | Status |
-|---|---|---|---|---|
-| Conversion gain at 50 MHz IF (chain_if50) | at least 18 dB | 29.4 dB, ff_hot | 30.2 dB, ff_hot | met |
-| Conversion gain at 250 MHz IF (chain_if250) | at least 15 dB | 28.5 dB, ff_hot | 29.3 dB, ff_hot | met |
-| LNA noise figure, 4.2 to 4.8 GHz (lna_noise) | at most 5 dB | 4.06 dB, ss_hot | 4.42 dB, ss_hot | met |
-| S11, bondwire 1.08 to 1.32 nH (lna_match) | at most -7 dB | -9.8 dB, ss_hot, 1.08 nH | -8.9 dB, ss_hot, 1.08 nH | met |
-| I/Q gain mismatch, 30 samples (chain_if50) | at most 0.5 dB | 0.17 dB | 0.13 dB | met |
-| I/Q phase error, 30 samples (chain_if50) | at most 3 deg | 0.22 deg | 0.38 deg | met |
-| Wake-up to every branch current and common mode within 1 % (wakeup) | at most 1000 ns | 628 ns, ss_cold | 643 ns, ss_cold | met |
-| Margin of ready over that settling (wakeup) | at least 0 ns | 179 ns, ss_cold | 164 ns, ss_cold | met |
-| Active supply current (supply_active) | at most 22 mA | 19.8 mA, tt | 19.9 mA, tt | met |
-| Power-down supply current (supply_pd) | at most 5 uA | 0.10 uA, ff_hot | 0.10 uA, ff_hot | met |
-| Conversion gain at tt (chain_if50) | at least 18 dB | 32.2 dB | 33.3 dB | met |
-| I/Q quadrature at every corner (chain_if50) | at most 3 deg | 0.08 deg, ss_hot | 0.05 deg, tt | met |
-| LNA stability factor mu, both modes, 10 MHz to 20 GHz (lna_stability) | at least 1 | 1.38, ss_hot | 1.13, ss_cold | met |
-| Bias start-up error against the settled run (bias_startup) | at most 1 % | 0.0004 %, ff_cold | 0.0003 %, ss_hot | met |
-| Model gain error at 50 MHz IF, larger of I and Q (model) | at most 1 dB | | 0.21 dB, ss_cold | met |
-| Model gain error at 250 MHz IF, larger of I and Q (model) | at most 1 dB | | 0.12 dB, ff_hot | met |
-| Sequencer testbench, failed checks (logic_bench) | 0 | | 0 | met |
-| Sequencer outputs unknown after reset (logic_reset) | 0 | | 0 | met |
-| Sequencer setup slack, slow corner, 5 % derate (flow) | at least 0 ns | | 1.389 ns | met |
-| Sequencer hold slack, fast corner, 5 % derate (flow) | at least 0 ns | | 0.159 ns | met |
-| Sequencer routing violations (flow) | 0 | | 0 | met |
-| Stretch: chain IIP3 on the model (model) | at least -12 dBm | | -21.5 dBm, ss_cold | not met, gates nothing |
-| Stretch: double-sideband chain noise figure, estimate (chain_noise) | at most 8 dB | | 5.49 dB, ss_hot | met, gates nothing |
+| Figure | Limit | Worst | Status |
+|---|---|---|---|
+| Conversion gain at 50 MHz IF (chain_if50) | at least 18 dB | 21.67 dB, ff_hot | met |
+| Conversion gain at 250 MHz IF (chain_if250) | at least 15 dB | 20.74 dB, ff_hot | met |
+| LNA noise figure, 4.2 to 4.8 GHz (lna_noise) | at most 5 dB | 4.40 dB, ss_hot | met |
+| S11, bondwire 1.08 to 1.32 nH (lna_match) | at most -7 dB | -8.32 dB, ff_cold, 1.32 nH | met |
+| I/Q gain mismatch, 30 samples (chain_if50) | at most 0.5 dB | 0.19 dB | met |
+| I/Q phase error, 30 samples (chain_if50) | at most 3 deg | 0.60 deg | met |
+| Wake-up to every branch current and common mode within 1 % (wakeup) | at most 1000 ns | 649.5 ns, ss_cold | met |
+| Active supply current (supply_active) | at most 22 mA | 20.27 mA, tt | met |
+| Power-down supply current, larger of en_rf low and high (supply_pd) | at most 5 uA | 0.25 uA, ff_hot | met |
+| Conversion gain at tt (chain_if50) | at least 18 dB | 24.26 dB | met |
+| I/Q quadrature at every corner, nominal devices (chain_if50) | at most 3 deg | 0.077 deg, ss_cold | met |
+| LNA stability factor mu, both modes, 10 MHz to 20 GHz (lna_stability) | at least 1 | 1.117, ss_cold | met |
+| Bias start-up error against the settled run (bias_startup) | at most 1 % | 0.0004 %, ff_hot | met |
+| Model gain error at 50 MHz IF, larger of I and Q (model) | at most 1 dB | 0.09 dB, tt | met |
+| Model gain error at 250 MHz IF, larger of I and Q (model) | at most 1 dB | 0.19 dB, ff_hot | met |
+| Sequencer testbench, failed checks (logic_bench) | 0 | 0 | met |
+| Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | met |
+| Sequencer setup slack, slow corner, 5 % derate (flow) | at least 0 ns | 1.389 ns | met |
+| Sequencer hold slack, fast corner, 5 % derate (flow) | at least 0 ns | 0.159 ns | met |
+| Sequencer routing violations (flow) | 0 | 0 | met |
+| Own: margin of ready over the wake-up settling (wakeup) | at least 0 ns | 157 ns, ss_cold | met |
+| Own: chain IIP3 on transistors, two tones at -45 and -35 dBm (chain_two_tone) | at least -12 dBm | -11.73 dBm, ss_cold | met |
+| Own: gain lost under a -30 dBm blocker at 5192.8 or 5792.8 MHz (blocker) | at most 1 dB | 0.19 dB, ss_cold | met |
+| Own: model IIP3 against the transistors' two-tone IIP3 (model) | at most 1 dB | 0.53 dB, ss_cold | met |
+| Own: model I/Q gain balance against the transistors, nominal part (model) | at most 0.05 dB | below 0.00001 dB | met |
+| Own: model I/Q phase balance against the transistors, nominal part (model) | at most 0.1 deg | 0.0002 deg, ff_hot | met |
+| Stretch: chain IIP3 on the model (model) | at least -12 dBm | -11.20 dBm, ss_cold | met, gates nothing |
+| Stretch: double-sideband chain noise figure, estimate (chain_noise) | at most 8 dB | 6.45 dB, ff_hot | met, gates nothing |
 
-The noise figure leaves out the gates' resistance, which neither the device models nor the capacitance-only extraction hold. With every M1 and M2 gate contacted at both ends it is about 2.6 ohm per side. A lna_noise run at ss_hot (`signoff sim`, during design) with that resistor added in series with each M1 gate of the schematic read 0.14 dB more, so the extracted core's worst figure is about 4.56 dB. The schematic carries no wire loads, because the extraction replaces them. The ready margin is the project's own row, not a limit of the specification.
+The same run gives these figures at each corner. IIP3 is the available power of each of two tones from the 100 ohm source, and the blocker's loss is the larger of I and Q over both blocker frequencies.
 
-The supply current at tt splits into 0.44 mA of bias, 10.83 mA of LNA, 5.74 mA of mixer and 2.86 mA of buffers (supply_active, extracted core). Every chain bench also prints the beta multiplier's reference current (iref_ua), so a run that settles in the bias's zero state shows at once.
+| Corner | CG 50 MHz (dB) | CG 250 MHz (dB) | IIP3, transistors (dBm) | IIP3, model (dBm) | Blocker loss (dB) | LNA NF (dB) | S11 worst (dB) | DSB NF estimate (dB) | Wake-up (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 24.26 | 22.94 | -9.91 | -9.49 | 0.14 | 3.37 | -11.11 | 5.33 | 538 |
+| ss_cold | 24.43 | 22.63 | -11.73 | -11.20 | 0.19 | 3.56 | -11.54 | 5.11 | 649.5 |
+| ss_hot | 23.72 | 21.81 | -10.79 | -10.44 | 0.14 | 4.40 | -11.67 | 6.30 | 591.5 |
+| ff_cold | 24.86 | 23.80 | -9.78 | -9.42 | 0.14 | 2.23 | -8.32 | 4.08 | 485.5 |
+| ff_hot | 21.67 | 20.74 | -8.89 | -8.97 | 0.11 | 3.36 | -9.93 | 6.45 | 469.5 |
+
+The noise figure leaves out the gates' resistance, which neither the device models nor the capacitance-only extraction hold. With every M1 and M2 gate contacted at both ends it is about 2.6 ohm per side. A lna_noise run at ss_hot (`signoff sim`, during the first design) with that resistor added in series with each M1 gate of the schematic read 0.14 dB more, so the extracted core's worst figure is about 4.54 dB. The double-sideband noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
+
+The supply current at tt splits into 0.44 mA of bias, 10.83 mA of LNA, 6.30 mA of mixer and 2.74 mA of buffers (supply_active). Every chain bench also prints the beta multiplier's reference current (iref_ua), so a run that settles in the bias's zero state shows at once. The blocker bench also prints the least instantaneous switch current of either F node under the blocker: 0.14 mA at ss_cold, so the quads keep current on the blocker's peaks.
+
+`make iip3` runs the two-tone test at -50, -45, -40, -35 and -30 dBm per tone at every corner. Its run of 2026-12-20 read IIP3 figures within 0.3 dB of each other from -45 to -30 dBm at every corner, so the chain is close to cubic up to -30 dBm per tone. At -50 dBm the product lies 76 to 83 dB below the tones, I and Q differ by up to 1 dB, and the figure is less reliable.
 
 ### Mismatch away from tt
 
-`make mismatch` runs 30 fixed-seed samples of chain_if50 at ss_hot and ff_cold and of bias_startup at ss_cold and ff_hot, on the extracted core. Its run of 2026-12-20 took 7 min 15 s on 8 cores.
+`make mismatch` runs 30 fixed-seed samples of chain_if50 at ss_hot and ff_cold and of bias_startup at ss_cold and ff_hot, on the extracted core. Its run of 2026-12-20 took 11 min 16 s on 8 cores that other runs shared.
 
 | Bench and corner | Figure | Worst of 30 | Sigma | Limit |
 |---|---|---|---|---|
-| chain_if50, ss_hot | I/Q gain mismatch | 0.16 dB | 0.043 dB | 0.5 dB |
-| chain_if50, ss_hot | I/Q phase error | 0.58 deg | 0.16 deg | 3 deg |
-| chain_if50, ff_cold | I/Q gain mismatch | 0.10 dB | 0.026 dB | 0.5 dB |
-| chain_if50, ff_cold | I/Q phase error | 0.21 deg | 0.049 deg | 3 deg |
-| bias_startup, ss_cold | start-up error | 0.00005 % | 0.00001 % | 1 % |
-| bias_startup, ff_hot | start-up error | 0.00013 % | 0.00002 % | 1 % |
+| chain_if50, ss_hot | I/Q gain mismatch | 0.32 dB | 0.078 dB | 0.5 dB |
+| chain_if50, ss_hot | I/Q phase error | 1.22 deg | 0.29 deg | 3 deg |
+| chain_if50, ff_cold | I/Q gain mismatch | 0.12 dB | 0.033 dB | 0.5 dB |
+| chain_if50, ff_cold | I/Q phase error | 0.20 deg | 0.057 deg | 3 deg |
+| bias_startup, ss_cold | start-up error | 0.00002 % | 0.000003 % | 1 % |
+| bias_startup, ff_hot | start-up error | 0.0008 % | 0.0002 % | 1 % |
 
-Every sample of the beta multiplier started, with its reference current between 23.4 and 30.6 uA at ss_cold and between 61.8 and 74.0 uA at ff_hot.
+Every sample of the beta multiplier started, with its reference current between 23.4 and 30.6 uA at ss_cold and between 61.8 and 74.0 uA at ff_hot. chain_if50 measures from 20 to 60 ns, while the output offsets that mismatch leaves are still drifting, so its mismatch figures are conservative. A mixer run of the model bench at tt read sample phase errors of 0.20 and 0.39 deg over the period ending at 60 ns and 0.06 and 0.05 deg over the period ending at 160 ns.
 
 ### Crossed corners
 
-`make crossed` runs each block's shortest benches (bias_startup, lna_match, lna_noise, lna_stability, chain_if250 and supply_pd) once at ten corners that cross the locked ones, which benches/crossed.toml lists: slow devices at 1.98 V, fast devices at 1.62 V, slow devices with low resistance and capacitance, fast devices with high resistance and capacitance (each at -20 and 85 C), sf at 1.62 V and 85 C, and fs at 1.62 V and -20 C. Its run of 2026-12-20 on the extracted core met every row at every crossing, in 9 min 25 s.
+`make crossed` runs each block's shortest benches (bias_startup, lna_match, lna_noise, lna_stability, chain_if250 and supply_pd) once at ten corners that cross the locked ones, which benches/crossed.toml lists: slow devices at 1.98 V, fast devices at 1.62 V, slow devices with low resistance and capacitance, fast devices with high resistance and capacitance (each at -20 and 85 C), sf at 1.62 V and 85 C, and fs at 1.62 V and -20 C. Its run of 2026-12-20 on the extracted core, after the linearity rework, met every row at every crossing, in 11 min 4 s.
 
 | Row | Limit | Worst at the crossings | Where |
 |---|---|---|---|
-| cg_if250 | at least 15 dB | 28.4 dB | ff, 1.62 V, 85 C |
-| lna_nf | at most 5 dB | 4.05 dB | ss, 1.98 V, 85 C |
-| s11 | at most -7 dB | -8.7 dB | ff, 1.98 V, 85 C, high resistance and capacitance |
-| lna_stable | at least 1 | 1.12 | ss, 1.62 V, -20 C, low resistance and capacitance |
-| bias_start | at most 1 % | 0.0002 % | ss, 1.98 V, 85 C |
-| idd_pd | at most 5 uA | 0.10 uA | ff, 1.98 V, 85 C, high resistance and capacitance |
+| cg_if250 | at least 15 dB | 19.3 dB | ff, 1.62 V, 85 C |
+| lna_nf | at most 5 dB | 4.03 dB | ss, 1.98 V, 85 C |
+| s11 | at most -7 dB | -9.9 dB | ff, 1.98 V, -20 C, high resistance and capacitance |
+| lna_stable | at least 1 | 1.11 | ss, 1.62 V, -20 C, low resistance and capacitance |
+| bias_start | at most 1 % | 0.0002 % | ff, 1.98 V, -20 C, high resistance and capacitance |
+| idd_pd | at most 5 uA | 0.25 uA | ff, 1.98 V, 85 C, high resistance and capacitance |
 
 ## Real-number model
 
-model/umbrx_fe.sv is a real-number SystemVerilog model of the whole front end for the MCU's top-level simulations in Icarus Verilog (`iverilog -g2012`). It takes the RF port voltage as its complex envelope about the LO, so the top level runs at baseband rates, and it gives the differential I and Q baseband voltages and the supply current as reals. It models the LNA's gain and its slope across the band, a third-order term set by IIP3, added noise from a seeded generator, the I/Q gain and phase errors, one baseband pole in each channel, the three power states with their currents, and the wake-up delay.
+model/umbrx_fe.sv is a real-number SystemVerilog model of the whole front end for the MCU's top-level simulations in Icarus Verilog (`iverilog -g2012`). It takes the RF port voltage as its complex envelope about the LO, so the top level runs at baseband rates, and it gives the differential I and Q baseband voltages and the supply current as reals. It models the LNA's gain and its slope across the band, a third-order term set by IIP3, added noise from a seeded generator, the nominal I/Q gain and phase errors and a seeded mismatch draw about them, one baseband pole in each channel, the three power states with their currents, and the wake-up delay.
 
 | Port | Direction | Type | Description |
 |---|---|---|---|
@@ -101,9 +118,11 @@ model/umbrx_fe.sv is a real-number SystemVerilog model of the whole front end fo
 | bb_i, bb_q | output | real, V | differential I and Q baseband (bbip - bbin, bbqp - bbqn), 0 while en_bias and en_rf are not both high |
 | idd | output | real, A | total supply current of the macro |
 
-A tone at f_LO + f_IF is rf_i = A cos(2 pi f_IF t), rf_q = A sin(2 pi f_IF t), and I then leads Q by 90 degrees, as on the macro. The model runs on its own 50 ps step (parameter STEP_NS), samples its inputs once a step and holds its outputs between steps. Its parameters come from a text file, one name and value per line, named by the plusarg `+umbrx_params=FILE` or the parameter PARAM_FILE. A missing, repeated or unknown name stops the simulation. `+umbrx_noise_scale=0` turns the noise off, and the parameter SEED sets the noise generator's seed.
+A tone at f_LO + f_IF is rf_i = A cos(2 pi f_IF t), rf_q = A sin(2 pi f_IF t), and I then leads Q by 90 degrees, as on the macro. The model runs on its own 50 ps step (parameter STEP_NS), samples its inputs once a step and holds its outputs between steps. Its parameters come from a text file, one name and value per line, named by the plusarg `+umbrx_params=FILE` or the parameter PARAM_FILE. A missing, repeated or unknown name stops the simulation, so a file made before the I/Q sigmas existed must be made again. `+umbrx_noise_scale=0` turns the noise off.
 
-`make model-params` writes one file for each corner, build/model/umbrx_fe_tt.params, umbrx_fe_ss_cold.params, umbrx_fe_ss_hot.params, umbrx_fe_ff_cold.params and umbrx_fe_ff_hot.params. Each comes from the block runs of the model bench at that corner on the extracted LNA core: the LNA from the port to its output with the mixer as its load (.ac from 4242.8 to 4742.8 MHz), the mixer and buffers driven at the LNA output with tones at 50 and 250 MHz IF, a stepped-amplitude compression run of the chain, an enable step with the LO static, and the chain's double-sideband noise estimate. Use the file of the corner you simulate, and do not edit it, because CI never reads a committed parameter file.
+Each instance draws its Q gain and phase errors once, at time zero, from normal distributions with the sigmas iq_gain_sigma_db and iq_phase_sigma_deg, using the parameter SEED, and prints the draw. A given SEED always gives the same part, and the noise generator continues from the same seed after the draw, so changing SEED changes both the part and its noise. The parameter MISMATCH = 0 or the plusarg `+umbrx_mismatch=0` gives the nominal part. The nominal balance is fitted to the transistor chain at 50 MHz IF, and the sigmas come from 8 fixed-seed mismatch samples of the mixer with its buffers at the same corner, so they are uncertain by about 25 %.
+
+`make model-params` writes one file for each corner, build/model/umbrx_fe_tt.params, umbrx_fe_ss_cold.params, umbrx_fe_ss_hot.params, umbrx_fe_ff_cold.params and umbrx_fe_ff_hot.params. Each comes from the block runs of the model bench at that corner on the extracted LNA core: the LNA from the port to its output with the mixer as its load (.ac from 4242.8 to 4742.8 MHz), the mixer and buffers driven at the LNA output with tones at 50 and 250 MHz IF, eight mismatch samples of the mixer and buffers at 50 MHz IF, a stepped-amplitude compression run of the chain (4 to 60 mV of EMF), an enable step with the LO static, the chain at 50 MHz IF for the nominal I/Q balance, and the chain's double-sideband noise estimate. Use the file of the corner you simulate, and do not edit it, because CI never reads a committed parameter file.
 
 ```systemverilog
 umbrx_fe #(.PARAM_FILE("build/model/umbrx_fe_tt.params"), .SEED(7)) front_end (
@@ -113,17 +132,17 @@ umbrx_fe #(.PARAM_FILE("build/model/umbrx_fe_tt.params"), .SEED(7)) front_end (
     .idd(front_end_current));
 ```
 
-The model bench (`model` in signoff/umbrx.toml) compares the model's conversion gain with the transistor chain at every corner. Its run of 2026-12-20 (`signoff sim signoff/umbrx.toml model`, all five corners) gave the following differences, each the larger of the I and Q errors.
+The model bench (`model` in signoff/umbrx.toml) compares the model with the transistor chain at every corner: its conversion gain at both IFs, its I/Q balance at 50 MHz IF, and its two-tone IIP3 against the chain's own two-tone test (benches/chain_two_tone.spice, tones at -45 and -35 dBm). The signoff run of 2026-12-20 gave these figures, each gain error the larger of I and Q.
 
-| Corner | 50 MHz IF | 250 MHz IF | Model IIP3 |
-|---|---|---|---|
-| tt | 0.17 dB | 0.02 dB | -20.7 dBm |
-| ss_cold | 0.21 dB | 0.11 dB | -21.5 dBm |
-| ss_hot | 0.17 dB | 0.10 dB | -20.4 dBm |
-| ff_cold | 0.17 dB | 0.06 dB | -21.4 dBm |
-| ff_hot | 0.13 dB | 0.12 dB | -20.1 dBm |
+| Corner | Gain error, 50 MHz IF | Gain error, 250 MHz IF | Model IIP3 | Transistor IIP3 | I/Q gain sigma | I/Q phase sigma |
+|---|---|---|---|---|---|---|
+| tt | 0.09 dB | 0.19 dB | -9.49 dBm | -9.91 dBm | 0.036 dB | 0.053 deg |
+| ss_cold | 0.04 dB | 0.11 dB | -11.20 dBm | -11.73 dBm | 0.039 dB | 0.088 deg |
+| ss_hot | 0.05 dB | 0.09 dB | -10.44 dBm | -10.79 dBm | 0.037 dB | 0.059 deg |
+| ff_cold | 0.08 dB | 0.14 dB | -9.42 dBm | -9.78 dBm | 0.035 dB | 0.046 deg |
+| ff_hot | 0.05 dB | 0.19 dB | -8.97 dBm | -8.89 dBm | 0.032 dB | 0.037 deg |
 
-The limit is 1 dB. IIP3 is the available power of each of two tones from the 100 ohm source. The transistor chain's own two-tone IIP3 at tt is -21.3 to -21.6 dBm (`make iip3`), so the model reads about 0.9 dB high there. The noise is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis. The model leaves out the LO's harmonics and leakage, DC offsets, the image response beyond the I/Q errors and any baseband pole above the first.
+The gain limit is 1 dB, and the project holds the IIP3 difference at 1 dB too. The model's third-order term comes from the compression run, whose top level compresses the gain by 0.32 to 0.53 dB. The noise is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis. The model leaves out the LO's harmonics and leakage, DC offsets, the image response beyond the I/Q errors and any baseband pole above the first.
 
 ## LNA core layout
 
@@ -140,7 +159,7 @@ make build     # netlists from xschem, the sequencer for d_cosim, the core's lay
 make check     # what CI runs: build, the tests of the measurement code, and signoff run on every configuration
 ```
 
-`make sim` runs chain_if50 at tt and prints its figures. `make model-params` writes the model's parameter file for each corner under build/model/, `make iip3` runs the two-tone test of the transistor chain at tt, and `make plots` redraws the datasheet's curves (it installs matplotlib). `make margins CORNER=ss_cold` prints the least Vds - Vdsat of each device group at the operating point, and `make fnode CORNER=tt` prints the mixer's F-node current split at 4.2, 4.5 and 4.8 GHz. `make layout` draws the core, `make extract` extracts it, and `make layout-png` redraws the picture above. `make mismatch` and `make crossed` run the sets above, which CI does not run. `.ci/run` installs what the flow needs and runs `make check`.
+`make sim` runs chain_if50 at tt and prints its figures. `make model-params` writes the model's parameter file for each corner under build/model/, `make iip3` runs the two-tone sweep of the transistor chain at every corner, and `make plots` redraws the datasheet's curves (it installs matplotlib). `make margins CORNER=ss_cold` prints the least Vds - Vdsat of each device group over a transient with the LO running and a -30 dBm blocker, and `make fnode CORNER=tt` prints the mixer's F-node current split at 4.2, 4.5 and 4.8 GHz. `make layout` draws the core, `make extract` extracts it, and `make layout-png` redraws the picture above. `make mismatch` and `make crossed` run the sets above, which CI does not run. `.ci/run` installs what the flow needs and runs `make check`.
 
 ## Tools
 
