@@ -172,9 +172,9 @@ Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless 
      - Source
    * - Conversion gain, 50 MHz IF
      - lower of I and Q (chain_if50)
-     - 21.67 (ff_hot)
-     - 24.26
-     - 24.86 (ff_cold)
+     - 21.69 (ff_hot)
+     - 24.30
+     - 24.88 (ff_cold)
      - dB
      - extracted core
    * - Conversion gain, 250 MHz IF
@@ -216,14 +216,14 @@ Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless 
      - 50 MHz IF, worst of 30 mismatch samples at tt (chain_if50)
      -
      -
-     - 0.19
+     - 0.12
      - dB
      - extracted core
    * - I/Q phase error
      - 50 MHz IF, worst of 30 mismatch samples at tt (chain_if50)
      -
      -
-     - 0.60
+     - 0.17
      - deg
      - extracted core
    * - IIP3, two tones
@@ -305,14 +305,14 @@ Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless 
      - extracted core
    * - Model conversion gain error
      - larger of I and Q, 50 MHz IF (model bench)
-     - 0.04 (ss_cold)
-     - 0.09
-     - 0.09 (tt)
+     - 0.02 (ff_hot)
+     - 0.05
+     - 0.05 (ff_cold)
      - dB
      - model against extracted core
    * - Model conversion gain error
      - larger of I and Q, 250 MHz IF (model bench)
-     - 0.09 (ss_hot)
+     - 0.12 (ss_cold)
      - 0.19
      - 0.19 (ff_hot)
      - dB

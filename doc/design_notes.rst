@@ -167,6 +167,8 @@ Floating-net marks in the extracted core
 Model accuracy and linearity
    Before the linearity rework the model's gain read 0.13 to 0.21 dB above the transistors at 50 MHz IF, and its IIP3 of -20.7 dBm at tt sat 0.9 dB above the transistors' own two-tone figure (-21.3 to -21.6 dBm). After the rework the old compression run (4 to 40 mV of EMF) hardly compressed the chain, and its first level was taken only 20 ns after the start, while the small-signal gain was still rising by 0.05 dB (tt) to 0.1 dB (ss_cold). The fit then saw too little compression. The compression run now holds its first level for 60 ns and steps to 60 mV, the highest level at which the quad switches stay in saturation at ff_hot (at 70 mV they leave it), and it fails when a switch, the gm pair, a folding source or a buffer source leaves saturation at the top level. The model's IIP3 is then within 0.53 dB of the transistors' two-tone figure at every corner, and its gain within 0.19 dB (model bench, signoff run).
 
+Record of chain_if50
+   chain_if50 measured two IF periods from 20 to 60 ns. With mismatch on, the outputs carry offsets that still drift there while the AC-coupled bias lines settle, and the drift leaks into the 50 MHz bin unequally in I and Q. After the linearity rework ``make mismatch`` read 0.32 dB and 1.22 deg at ss_hot, above half of the limits. The same 30 samples at ss_hot, run with ``signoff sim --samples 30`` on a copy of the configuration in the build folder (2026-12-20), read 0.113 dB and 0.172 deg when measured from 120 to 160 ns and 0.111 dB and 0.195 deg from 60 to 100 ns, and the nominal part's quadrature error fell from 0.021 to 0.0001 deg. chain_if50 now settles for 60 ns, as chain_two_tone does, and measures from 60 to 100 ns, so each run simulates a record 1.7 times as long.
 Mismatch samples in the model bench
    The model bench draws the I/Q sigmas from eight runs of the mixer with its buffers, each with mismatch on and its own seed. With ngspice's ``setseed`` and ``reset`` every sample redrew the header's seed, because signoff's header sets ``.option seed``. Each sample is now a separate run whose header carries its own seed, and the bench fails when two samples or a sample and the nominal part are equal. Mismatch leaves about 10 mV of output offset that still drifts after 60 ns, so the tone is fitted together with an offset, a slope and a curvature.
 
@@ -203,12 +205,12 @@ The degeneration fault also moves the model. ``signoff sim signoff/umbrx.toml mo
 Weak points
 -----------
 
-The signoff run of 2026-12-20 leaves these margins. The two-tone IIP3 is -11.73 dBm at ss_cold, 0.27 dB above the project's -12 dBm row, where the quads' switch current is least. The conversion gain at 50 MHz IF is 21.67 dB at ff_hot, 0.67 dB above the 21 dB that the linearity work kept as its own target and 3.67 dB above the specification, because the switches carry 2.6 times the current of ss_cold there. S11 is -8.32 dB at ff_cold with a 1.32 nH bondwire. The margin of ready over settling is least at ss_cold, 157 ns, where the LNA halves settle 343 ns after en_rf, 7 ns under the 350 ns at which the plan adds a switch across Rb. The noise figure reads 4.40 dB at ss_hot on the extracted core, or about 4.54 dB with the gate-resistance estimate. The common-mode stability factor of 1.12 rests on the mixer's gate stoppers, and the mixer's layout will add parasitics that this figure does not hold yet. The active current is 20.27 mA at tt against 22 mA. At the compression run's top level (60 mV of EMF) the quad switches keep only 16 mV above Vdsat at ff_hot (model bench). The F-node current split reads -3.2 to -4.0 dB over the band at tt (``make fnode``), more than the 3 dB at which the plan adds the resonator, which is already there.
+The signoff run of 2026-12-20 leaves these margins. The two-tone IIP3 is -11.73 dBm at ss_cold, 0.27 dB above the project's -12 dBm row, where the quads' switch current is least. The conversion gain at 50 MHz IF is 21.69 dB at ff_hot, 0.69 dB above the 21 dB that the linearity work kept as its own target and 3.69 dB above the specification, because the switches carry 2.6 times the current of ss_cold there. S11 is -8.32 dB at ff_cold with a 1.32 nH bondwire. The margin of ready over settling is least at ss_cold, 157 ns, where the LNA halves settle 343 ns after en_rf, 7 ns under the 350 ns at which the plan adds a switch across Rb. The noise figure reads 4.40 dB at ss_hot on the extracted core, or about 4.54 dB with the gate-resistance estimate. The common-mode stability factor of 1.12 rests on the mixer's gate stoppers, and the mixer's layout will add parasitics that this figure does not hold yet. The active current is 20.27 mA at tt against 22 mA. At the compression run's top level (60 mV of EMF) the quad switches keep only 16 mV above Vdsat at ff_hot (model bench). The F-node current split reads -3.2 to -4.0 dB over the band at tt (``make fnode``), more than the 3 dB at which the plan adds the resonator, which is already there.
 
 Mismatch and crossed corners
 ----------------------------
 
-``make mismatch`` (2026-12-20, extracted core, 30 fixed-seed samples each, after the linearity rework) gave a worst I/Q gain mismatch of 0.32 dB (sigma 0.078 dB) and phase error of 1.22 deg (sigma 0.29 deg) at ss_hot, and 0.12 dB (sigma 0.033 dB) and 0.20 deg (sigma 0.057 deg) at ff_cold. Before the rework the same run gave 0.16 dB and 0.58 deg at ss_hot. The ss_hot figures are within the limits but above half of them. chain_if50 measures from 20 to 60 ns while the output offsets left by mismatch still drift, and a mixer run of the model bench read sample phase errors of 0.20 and 0.39 deg at 60 ns that fell to 0.06 and 0.05 deg at 160 ns, so part of the spread is the measurement's. It was not rerun with a longer record. bias_startup started in every sample, with a worst error of 0.00002 % (sigma 0.000003 %) at ss_cold and 0.0008 % (sigma 0.0002 %) at ff_hot.
+``make mismatch`` (2026-12-20, extracted core, 30 fixed-seed samples each, after the linearity rework and with chain_if50 measuring from 60 to 100 ns) gave a worst I/Q gain mismatch of 0.11 dB (sigma 0.026 dB) and phase error of 0.20 deg (sigma 0.047 deg) at ss_hot, and 0.12 dB (sigma 0.028 dB) and 0.14 deg (sigma 0.031 deg) at ff_cold, all within half of the limits. With the old record, from 20 to 60 ns, the same run read 0.32 dB and 1.22 deg at ss_hot (see Record of chain_if50), and before the rework 0.16 dB and 0.58 deg. bias_startup started in every sample, with a worst error of 0.00002 % at ss_cold and 0.0008 % at ff_hot.
 
 ``make crossed`` ran the shortest benches of each block at the ten corners of benches/crossed.toml twice: on the schematic netlists while the core was being drawn, before the gate stoppers, and on the extracted core with them. Nothing failed in either run. The least margins of the second run were S11 at -8.7 dB (ff, 1.98 V, 85 C, high resistance and capacitance), mu at 1.12 (ss, 1.62 V, -20 C, low resistance and capacitance) and the noise figure at 4.05 dB (ss, 1.98 V, 85 C). After the linearity rework it ran once more on the extracted core (2026-12-20, 11 min 4 s), and again nothing failed. The least margins were cg_if250 at 19.3 dB (ff, 1.62 V, 85 C), mu at 1.11 (ss, 1.62 V, -20 C, low resistance and capacitance) and the noise figure at 4.03 dB (ss, 1.98 V, 85 C).
 
@@ -273,4 +275,4 @@ On the schematic, before the core was drawn, wakeup took 352 s at ss_cold, so th
 
 With the model, chain_noise, logic and flow benches and three planted faults, ``signoff run signoff/umbrx.toml`` took 11 min 28 s of wall time and 78.9 CPU minutes on 8 cores in the work tree (2026-12-20), and ended SIGNOFF PASS. The model bench's ss_cold run spends about 78 s in its block runs, 38 s in chain_noise's deck, 11 s in Icarus and 41 s in the two chain runs. The whole of ``.ci/run`` on a clean clone with an empty HOME at 461c62b took 12 min 30 s of wall time and 80.4 CPU minutes on 8 cores, and ended SIGNOFF PASS on both configurations.
 
-The linearity rework added chain_two_tone, blocker and the model bench's two-tone and mismatch runs, and it lengthened supply_active. Their times at ss_cold were taken with ``signoff sim`` while other runs shared the machine: chain_two_tone 108 s (``minutes`` 10), blocker 87 s (6), supply_active 21 s (2), supply_pd 7 s (2), the model bench 332 s with nothing else running (24), and wakeup 564 s with two other workers' runs beside it (20). The whole ``signoff run signoff/umbrx.toml`` in the work tree then took 19 min 21 s of wall time and 128.5 CPU minutes on 8 cores (2026-12-20) and ended SIGNOFF PASS, with the three planted faults caught in 92 s.
+The linearity rework added chain_two_tone, blocker and the model bench's two-tone and mismatch runs, and it lengthened supply_active. Their times at ss_cold were taken with ``signoff sim`` while other runs shared the machine: chain_two_tone 108 s (``minutes`` 10), blocker 87 s (6), supply_active 21 s (2), supply_pd 7 s (2), the model bench 332 s with nothing else running (24), and wakeup 564 s with two other workers' runs beside it (20). The whole ``signoff run signoff/umbrx.toml`` in the work tree then took 19 min 21 s of wall time and 128.5 CPU minutes on 8 cores (2026-12-20) and ended SIGNOFF PASS, with the three planted faults caught in 92 s. With chain_if50 measuring from 60 to 100 ns and a fourth planted fault, it took 18 min 30 s of wall time and 121.7 CPU minutes on 8 cores (2026-12-20), ended SIGNOFF PASS and caught the four faults in 93 s.

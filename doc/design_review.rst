@@ -66,7 +66,7 @@ The plan of umbrx was read against its specification before design work started,
      - minor
      - Narrow Rm heads give 0.25 dB of I/Q gain sigma. Wide PMOS sources at Vgs = 0 leak about 2.5 nA/um at ff_hot.
      - Rm is 3 um wide. The folding sources are hvt and every source is switched off in power-down.
-     - chain_if50.iq_gain_err_db over 30 samples (0.19 dB worst) and supply_pd.idd_ua at ff_hot (0.25 uA) in the signoff run.
+     - chain_if50.iq_gain_err_db over 30 samples (0.12 dB worst) and supply_pd.idd_ua at ff_hot (0.25 uA) in the signoff run.
    * - C1
      - major
      - A bias that never starts could pass wakeup and bias_startup, because the final values came from the same run and a signed error of -100 % passes a lone maximum.
@@ -81,7 +81,7 @@ The plan of umbrx was read against its specification before design work started,
      - major
      - A signed model gain error passes however low the model's gain is.
      - cg_err_if50_db and cg_err_if250_db of the model bench are each the larger of the absolute model-to-transistor differences in I and Q, in dB.
-     - tests/test_model_params.py checks the error with the model above and below the transistors in either channel, and a missing or garbled record. model_cg_if50 and model_cg_if250 in the signoff run: 0.09 dB (tt) and 0.19 dB (ff_hot) at worst, after the linearity rework, and earlier 0.21 dB (ss_cold) and 0.12 dB (ff_hot) at worst.
+     - tests/test_model_params.py checks the error with the model above and below the transistors in either channel, and a missing or garbled record. model_cg_if50 and model_cg_if250 in the signoff run: 0.05 dB (ff_cold) and 0.19 dB (ff_hot) at worst, after the linearity rework, and earlier 0.21 dB (ss_cold) and 0.12 dB (ff_hot) at worst.
    * - D1
      - critical
      - The layout's parasitics were not budgeted: about 45 fF on inp from Cin's bottom plate, 17 fF on fp and 30 fF on gp. With them in the schematic, S11 read -6.8 dB at ss_cold with 1.08 nH and the noise figure 4.90 dB at ss_hot.
@@ -151,9 +151,9 @@ The plan of umbrx was read against its specification before design work started,
      - minor
      - The model's I/Q imbalance was a fitting residue (0.005 dB and -0.166 deg at ss_cold against 0.008 dB and 0.012 deg on transistors) and carried no mismatch, while mismatch reaches 0.16 dB and 0.58 deg.
      - The model bench runs the mixer with its buffers at eight fixed seeds and writes the sigmas of the I/Q gain and phase errors into the parameter file. Each model instance draws its errors once from its seed. The nominal imbalance is fitted to the bench's own chain_if50 run.
-     - model bench, project rows model_iq_gain and model_iq_phase (at most 0.05 dB and 0.1 deg): below 1e-6 dB and 2e-4 deg in the signoff run, with sigmas of 0.032 to 0.039 dB and 0.037 to 0.088 deg over the corners.
+     - model bench, project rows model_iq_gain and model_iq_phase (at most 0.05 dB and 0.1 deg): below 3e-6 dB and 2e-4 deg in the signoff run, with sigmas of 0.032 to 0.039 dB and 0.037 to 0.088 deg over the corners.
    * - Lf
      - minor
      - The F-node inductor is a lumped 11 nH with Q = 8, and no kit device stands behind it.
      - The schematic now carries the estimated capacitance of a drawn spiral (50 fF from each end to the substrate, 30 fF across), and the inductor went to 8 nH to resonate with it. The datasheet gives the area of such a spiral, about 0.036 mm2 before its keep-out.
-     - Every chain bench in the signoff run includes the spiral's capacitance, so cg_if50 (21.67 dB at worst, ff_hot) is the gain with it. Without the resonator the gain at tt was 2.2 dB lower (design notes).
+     - Every chain bench in the signoff run includes the spiral's capacitance, so cg_if50 (21.69 dB at worst, ff_hot) is the gain with it. Without the resonator the gain at tt was 2.2 dB lower (design notes).

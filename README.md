@@ -30,24 +30,24 @@ The output common mode is bb_cm_v of supply_active (`signoff sim` at each corner
 
 ## Results
 
-The figures come from `signoff run signoff/umbrx.toml` of 2026-12-20 in the work tree, at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). That run simulates lna_core from the project's own extraction of its layout and the bias, the mixer and the buffers from their schematics, so signoff reads each row as "met on the schematic". It ended SIGNOFF PASS, and each of its three planted faults failed its row. The mismatch rows use 30 fixed-seed samples at tt. Rows marked "own" are the project's own and not limits of the specification.
+The figures come from `signoff run signoff/umbrx.toml` of 2026-12-20 in the work tree, at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C). That run simulates lna_core from the project's own extraction of its layout and the bias, the mixer and the buffers from their schematics, so signoff reads each row as "met on the schematic". It ended SIGNOFF PASS, and each of its four planted faults failed its row. The mismatch rows use 30 fixed-seed samples at tt. Rows marked "own" are the project's own and not limits of the specification.
 
 | Figure | Limit | Worst | Status |
 |---|---|---|---|
-| Conversion gain at 50 MHz IF (chain_if50) | at least 18 dB | 21.67 dB, ff_hot | met |
+| Conversion gain at 50 MHz IF (chain_if50) | at least 18 dB | 21.69 dB, ff_hot | met |
 | Conversion gain at 250 MHz IF (chain_if250) | at least 15 dB | 20.74 dB, ff_hot | met |
 | LNA noise figure, 4.2 to 4.8 GHz (lna_noise) | at most 5 dB | 4.40 dB, ss_hot | met |
 | S11, bondwire 1.08 to 1.32 nH (lna_match) | at most -7 dB | -8.32 dB, ff_cold, 1.32 nH | met |
-| I/Q gain mismatch, 30 samples (chain_if50) | at most 0.5 dB | 0.19 dB | met |
-| I/Q phase error, 30 samples (chain_if50) | at most 3 deg | 0.60 deg | met |
+| I/Q gain mismatch, 30 samples (chain_if50) | at most 0.5 dB | 0.12 dB | met |
+| I/Q phase error, 30 samples (chain_if50) | at most 3 deg | 0.17 deg | met |
 | Wake-up to every branch current and common mode within 1 % (wakeup) | at most 1000 ns | 649.5 ns, ss_cold | met |
 | Active supply current (supply_active) | at most 22 mA | 20.27 mA, tt | met |
 | Power-down supply current, larger of en_rf low and high (supply_pd) | at most 5 uA | 0.25 uA, ff_hot | met |
-| Conversion gain at tt (chain_if50) | at least 18 dB | 24.26 dB | met |
-| I/Q quadrature at every corner, nominal devices (chain_if50) | at most 3 deg | 0.077 deg, ss_cold | met |
+| Conversion gain at tt (chain_if50) | at least 18 dB | 24.30 dB | met |
+| I/Q quadrature at every corner, nominal devices (chain_if50) | at most 3 deg | 0.0012 deg, ff_hot | met |
 | LNA stability factor mu, both modes, 10 MHz to 20 GHz (lna_stability) | at least 1 | 1.117, ss_cold | met |
 | Bias start-up error against the settled run (bias_startup) | at most 1 % | 0.0004 %, ff_hot | met |
-| Model gain error at 50 MHz IF, larger of I and Q (model) | at most 1 dB | 0.09 dB, tt | met |
+| Model gain error at 50 MHz IF, larger of I and Q (model) | at most 1 dB | 0.05 dB, ff_cold | met |
 | Model gain error at 250 MHz IF, larger of I and Q (model) | at most 1 dB | 0.19 dB, ff_hot | met |
 | Sequencer testbench, failed checks (logic_bench) | 0 | 0 | met |
 | Sequencer outputs unknown after reset (logic_reset) | 0 | 0 | met |
@@ -67,11 +67,11 @@ The same run gives these figures at each corner. IIP3 is the available power of 
 
 | Corner | CG 50 MHz (dB) | CG 250 MHz (dB) | IIP3, transistors (dBm) | IIP3, model (dBm) | Blocker loss (dB) | LNA NF (dB) | S11 worst (dB) | DSB NF estimate (dB) | Wake-up (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 24.26 | 22.94 | -9.91 | -9.49 | 0.14 | 3.37 | -11.11 | 5.33 | 538 |
-| ss_cold | 24.43 | 22.63 | -11.73 | -11.20 | 0.19 | 3.56 | -11.54 | 5.11 | 649.5 |
-| ss_hot | 23.72 | 21.81 | -10.79 | -10.44 | 0.14 | 4.40 | -11.67 | 6.30 | 591.5 |
-| ff_cold | 24.86 | 23.80 | -9.78 | -9.42 | 0.14 | 2.23 | -8.32 | 4.08 | 485.5 |
-| ff_hot | 21.67 | 20.74 | -8.89 | -8.97 | 0.11 | 3.36 | -9.93 | 6.45 | 469.5 |
+| tt | 24.30 | 22.94 | -9.91 | -9.49 | 0.14 | 3.37 | -11.11 | 5.33 | 538 |
+| ss_cold | 24.49 | 22.63 | -11.73 | -11.20 | 0.19 | 3.56 | -11.54 | 5.11 | 649.5 |
+| ss_hot | 23.79 | 21.81 | -10.79 | -10.44 | 0.14 | 4.40 | -11.67 | 6.30 | 591.5 |
+| ff_cold | 24.88 | 23.80 | -9.78 | -9.42 | 0.14 | 2.23 | -8.32 | 4.08 | 485.5 |
+| ff_hot | 21.69 | 20.74 | -8.89 | -8.97 | 0.11 | 3.36 | -9.93 | 6.45 | 469.5 |
 
 The noise figure leaves out the gates' resistance, which neither the device models nor the capacitance-only extraction hold. With every M1 and M2 gate contacted at both ends it is about 2.6 ohm per side. A lna_noise run at ss_hot (`signoff sim`, during the first design) with that resistor added in series with each M1 gate of the schematic read 0.14 dB more, so the extracted core's worst figure is about 4.54 dB. The double-sideband noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
 
@@ -81,18 +81,18 @@ The supply current at tt splits into 0.44 mA of bias, 10.83 mA of LNA, 6.30 mA o
 
 ### Mismatch away from tt
 
-`make mismatch` runs 30 fixed-seed samples of chain_if50 at ss_hot and ff_cold and of bias_startup at ss_cold and ff_hot, on the extracted core. Its run of 2026-12-20 took 11 min 16 s on 8 cores that other runs shared.
+`make mismatch` runs 30 fixed-seed samples of chain_if50 at ss_hot and ff_cold and of bias_startup at ss_cold and ff_hot, on the extracted core. Its run of 2026-12-20, after chain_if50's record was lengthened, took 10 min 29 s on 8 cores that a `make plots` run shared.
 
 | Bench and corner | Figure | Worst of 30 | Sigma | Limit |
 |---|---|---|---|---|
-| chain_if50, ss_hot | I/Q gain mismatch | 0.32 dB | 0.078 dB | 0.5 dB |
-| chain_if50, ss_hot | I/Q phase error | 1.22 deg | 0.29 deg | 3 deg |
-| chain_if50, ff_cold | I/Q gain mismatch | 0.12 dB | 0.033 dB | 0.5 dB |
-| chain_if50, ff_cold | I/Q phase error | 0.20 deg | 0.057 deg | 3 deg |
+| chain_if50, ss_hot | I/Q gain mismatch | 0.11 dB | 0.026 dB | 0.5 dB |
+| chain_if50, ss_hot | I/Q phase error | 0.20 deg | 0.047 deg | 3 deg |
+| chain_if50, ff_cold | I/Q gain mismatch | 0.12 dB | 0.028 dB | 0.5 dB |
+| chain_if50, ff_cold | I/Q phase error | 0.14 deg | 0.031 deg | 3 deg |
 | bias_startup, ss_cold | start-up error | 0.00002 % | 0.000003 % | 1 % |
 | bias_startup, ff_hot | start-up error | 0.0008 % | 0.0002 % | 1 % |
 
-Every sample of the beta multiplier started, with its reference current between 23.4 and 30.6 uA at ss_cold and between 61.8 and 74.0 uA at ff_hot. chain_if50 measures from 20 to 60 ns, while the output offsets that mismatch leaves are still drifting, so its mismatch figures are conservative. A mixer run of the model bench at tt read sample phase errors of 0.20 and 0.39 deg over the period ending at 60 ns and 0.06 and 0.05 deg over the period ending at 160 ns.
+Every sample of the beta multiplier started, with its reference current between 23.4 and 30.6 uA at ss_cold and between 61.8 and 74.0 uA at ff_hot. chain_if50 settles for 60 ns and then measures two IF periods, because mismatch leaves output offsets that drift while the AC-coupled bias lines settle. Measured from 20 to 60 ns, as before the fix, the same samples read 0.32 dB and 1.22 deg at ss_hot (design notes).
 
 ### Crossed corners
 
@@ -136,11 +136,11 @@ The model bench (`model` in signoff/umbrx.toml) compares the model with the tran
 
 | Corner | Gain error, 50 MHz IF | Gain error, 250 MHz IF | Model IIP3 | Transistor IIP3 | I/Q gain sigma | I/Q phase sigma |
 |---|---|---|---|---|---|---|
-| tt | 0.09 dB | 0.19 dB | -9.49 dBm | -9.91 dBm | 0.036 dB | 0.053 deg |
-| ss_cold | 0.04 dB | 0.11 dB | -11.20 dBm | -11.73 dBm | 0.039 dB | 0.088 deg |
-| ss_hot | 0.05 dB | 0.09 dB | -10.44 dBm | -10.79 dBm | 0.037 dB | 0.059 deg |
-| ff_cold | 0.08 dB | 0.14 dB | -9.42 dBm | -9.78 dBm | 0.035 dB | 0.046 deg |
-| ff_hot | 0.05 dB | 0.19 dB | -8.97 dBm | -8.89 dBm | 0.032 dB | 0.037 deg |
+| tt | 0.05 dB | 0.19 dB | -9.49 dBm | -9.91 dBm | 0.036 dB | 0.053 deg |
+| ss_cold | 0.02 dB | 0.12 dB | -11.20 dBm | -11.73 dBm | 0.039 dB | 0.088 deg |
+| ss_hot | 0.03 dB | 0.13 dB | -10.44 dBm | -10.79 dBm | 0.037 dB | 0.059 deg |
+| ff_cold | 0.05 dB | 0.14 dB | -9.42 dBm | -9.78 dBm | 0.035 dB | 0.046 deg |
+| ff_hot | 0.02 dB | 0.19 dB | -8.97 dBm | -8.89 dBm | 0.032 dB | 0.037 deg |
 
 The gain limit is 1 dB, and the project holds the IIP3 difference at 1 dB too. The model's third-order term comes from the compression run, whose top level compresses the gain by 0.32 to 0.53 dB. The noise is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis. The model leaves out the LO's harmonics and leakage, DC offsets, the image response beyond the I/Q errors and any baseband pole above the first.
 
