@@ -275,4 +275,4 @@ On the schematic, before the core was drawn, wakeup took 352 s at ss_cold, so th
 
 With the model, chain_noise, logic and flow benches and three planted faults, ``signoff run signoff/umbrx.toml`` took 11 min 28 s of wall time and 78.9 CPU minutes on 8 cores in the work tree (2026-12-20), and ended SIGNOFF PASS. The model bench's ss_cold run spends about 78 s in its block runs, 38 s in chain_noise's deck, 11 s in Icarus and 41 s in the two chain runs. The whole of ``.ci/run`` on a clean clone with an empty HOME at 461c62b took 12 min 30 s of wall time and 80.4 CPU minutes on 8 cores, and ended SIGNOFF PASS on both configurations.
 
-The linearity rework added chain_two_tone, blocker and the model bench's two-tone and mismatch runs, and it lengthened supply_active. Their times at ss_cold were taken with ``signoff sim`` while other runs shared the machine: chain_two_tone 108 s (``minutes`` 10), blocker 87 s (6), supply_active 21 s (2), supply_pd 7 s (2), the model bench 332 s with nothing else running (24), and wakeup 564 s with two other workers' runs beside it (20). The whole ``signoff run signoff/umbrx.toml`` in the work tree then took 19 min 21 s of wall time and 128.5 CPU minutes on 8 cores (2026-12-20) and ended SIGNOFF PASS, with the three planted faults caught in 92 s. With chain_if50 measuring from 60 to 100 ns and a fourth planted fault, it took 18 min 30 s of wall time and 121.7 CPU minutes on 8 cores (2026-12-20), ended SIGNOFF PASS and caught the four faults in 93 s.
+The linearity rework added chain_two_tone, blocker and the model bench's two-tone and mismatch runs, and it lengthened supply_active. Their times at ss_cold were taken with ``signoff sim`` while other runs shared the machine: chain_two_tone 108 s (``minutes`` 10), blocker 87 s (6), supply_active 21 s (2), supply_pd 7 s (2), the model bench 332 s with nothing else running (24), and wakeup 564 s with two other workers' runs beside it (20). The whole ``signoff run signoff/umbrx.toml`` in the work tree then took 19 min 21 s of wall time and 128.5 CPU minutes on 8 cores (2026-12-20) and ended SIGNOFF PASS, with the three planted faults caught in 92 s. With chain_if50 measuring from 60 to 100 ns and a fourth planted fault, it took 18 min 30 s of wall time and 121.7 CPU minutes on 8 cores (2026-12-20), ended SIGNOFF PASS and caught the four faults in 93 s. The whole of ``.ci/run`` on a clean clone with an empty HOME at eaa7b54 took 18 min 33 s of wall time and 123.7 CPU minutes on 8 cores, and ended SIGNOFF PASS on both configurations.

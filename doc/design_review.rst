@@ -51,7 +51,7 @@ The plan of umbrx was read against its specification before design work started,
      - major
      - Wake-up with the LO running, a 100 us ramp with the LO running and the planted faults came to 145 to 285 CPU minutes.
      - The LO is static in bias_startup and supply_pd, and in wakeup except 20 ns before en_rf. The circuit faults aim at bias_startup and chain_if250, and the logic fault at logic_bench, none of them at a row with samples.
-     - Each bench timed at ss_cold and the whole signoff run timed on 8 cores (design notes): 11 min 28 s and 78.9 CPU minutes with the model, logic and flow benches and three faults, and 12 min 30 s for the whole of ``.ci/run`` on a clean clone. A timed run on 2 cores was not made.
+     - Each bench timed at ss_cold and the whole signoff run timed on 8 cores (design notes): 11 min 28 s and 78.9 CPU minutes with the model, logic and flow benches and three faults, and 12 min 30 s for the whole of ``.ci/run`` on a clean clone; after the linearity rework, with four faults, 18 min 30 s for the signoff run and 18 min 33 s (123.7 CPU minutes) for ``.ci/run`` on a clean clone at eaa7b54. A timed run on 2 cores was not made.
    * - R9
      - minor
      - The sequencer latency, the count length and the cumulative outputs were ambiguous.

@@ -75,7 +75,7 @@ The same run gives these figures at each corner. IIP3 is the available power of 
 
 The noise figure leaves out the gates' resistance, which neither the device models nor the capacitance-only extraction hold. With every M1 and M2 gate contacted at both ends it is about 2.6 ohm per side. A lna_noise run at ss_hot (`signoff sim`, during the first design) with that resistor added in series with each M1 gate of the schematic read 0.14 dB more, so the extracted core's worst figure is about 4.54 dB. The double-sideband noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
 
-The supply current at tt splits into 0.44 mA of bias, 10.83 mA of LNA, 6.30 mA of mixer and 2.74 mA of buffers (supply_active). Every chain bench also prints the beta multiplier's reference current (iref_ua), so a run that settles in the bias's zero state shows at once. The blocker bench also prints the least instantaneous switch current of either F node under the blocker: 0.14 mA at ss_cold, so the quads keep current on the blocker's peaks.
+The supply current at tt splits into 0.44 mA of bias, 10.82 mA of LNA, 6.24 mA of mixer and 2.77 mA of buffers (supply_active). Every chain bench also prints the beta multiplier's reference current (iref_ua), so a run that settles in the bias's zero state shows at once. The blocker bench also prints the least instantaneous switch current of either F node under the blocker: 0.14 mA at ss_cold, so the quads keep current on the blocker's peaks.
 
 `make iip3` runs the two-tone test at -50, -45, -40, -35 and -30 dBm per tone at every corner. Its run of 2026-12-20 read IIP3 figures within 0.3 dB of each other from -45 to -30 dBm at every corner, so the chain is close to cubic up to -30 dBm per tone. At -50 dBm the product lies 76 to 83 dB below the tones, I and Q differ by up to 1 dB, and the figure is less reliable.
 
