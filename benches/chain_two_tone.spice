@@ -27,8 +27,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* -45 and -35 dBm of available power in each tone, 10 dB and more below compression
-foreach level 5.03e-3 15.9e-3
+* -45 and -35 dBm of available power in each tone, 10 dB and more below
+* compression. make iip3 sets two_tone_levels in the start-up file for its sweep.
+if $?two_tone_levels = 0
+set two_tone_levels = ( "5.03e-3" "15.9e-3" )
+end
+foreach level $two_tone_levels
 alterparam emf = $level
 reset
 op

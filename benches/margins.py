@@ -10,6 +10,8 @@ import tempfile
 
 import numpy as np
 
+from measure import MeasureError, read_table
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = {
     "bias": ["xdut.xbias"],
@@ -128,36 +130,18 @@ def deck(corner, devices_found):
     return "\n".join(lines) + "\n"
 
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames"""
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path} holds no data")
-    names = lines[0]
-    if names[0] != "time":
-        raise ValueError(f"{path} does not begin with time")
-    try:
-        data = np.array([[float(text) for text in row] for row in lines[1:]])
-    except ValueError:
-        raise ValueError(f"{path} holds a line that is not numbers or has a missing value")
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise ValueError(f"{path} has rows that do not match its {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
-
-
 def rows_from_tables(tables, devices_found):
     """Device rows from the wrdata tables, which must share one time axis"""
+    if not tables or "time" not in tables[0]:
+        raise ValueError("the device files hold no time axis")
     time = tables[0]["time"]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
     columns = {}
     for table in tables:
-        if table["time"].shape != time.shape or np.any(table["time"] != time):
+        if "time" not in table or table["time"].shape != time.shape or np.any(table["time"] != time):
             raise ValueError("the device files do not share one time axis")
-        columns.update(table)
+        columns.update({name.lower(): values for name, values in table.items()})
     rows = []
     for cell, path, model in devices_found:
         values = []
@@ -198,7 +182,7 @@ def main():
         try:
             tables = [read_table(os.path.join(folder, f"devices{index}.txt")) for index in range(files)]
             time, rows = rows_from_tables(tables, found)
-        except (OSError, ValueError) as error:
+        except (MeasureError, ValueError) as error:
             print(run.stdout[-2000:], file=sys.stderr)
             sys.exit(f"margins: {error}")
 

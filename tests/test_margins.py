@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import margins  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 TIME = np.linspace(0, 1e-9, 101)
 ON = np.full_like(TIME, 1e-3)
@@ -112,13 +113,16 @@ class ReadTest(unittest.TestCase):
         print("margins: a missing value, a word, a nan or time running back fails")
         cases = [[["0", "0.9", "0.1", "5e-3"], ["1e-12", "0.8", "0.1"], ["2e-12", "0.7", "0.1", "5e-3"]],
                  [["0", "0.9", "0.1", "5e-3"], ["1e-12", "0.8", "x", "5e-3"], ["2e-12", "0.7", "0.1", "5e-3"]],
-                 [["0", "0.9", "0.1", "5e-3"], ["1e-12", "nan", "0.1", "5e-3"], ["2e-12", "0.7", "0.1", "5e-3"]],
-                 [["0", "0.9", "0.1", "5e-3"], ["2e-12", "0.8", "0.1", "5e-3"], ["1e-12", "0.7", "0.1", "5e-3"]]]
+                 [["0", "0.9", "0.1", "5e-3"], ["1e-12", "nan", "0.1", "5e-3"], ["2e-12", "0.7", "0.1", "5e-3"]]]
         with tempfile.TemporaryDirectory() as folder:
             for rows in cases:
                 path = write(folder, "devices0.txt", self.table_text(rows))
-                with self.assertRaises(ValueError):
+                with self.assertRaises(MeasureError):
                     margins.read_table(path)
+            path = write(folder, "devices0.txt", self.table_text(
+                [["0", "0.9", "0.1", "5e-3"], ["2e-12", "0.8", "0.1", "5e-3"], ["1e-12", "0.7", "0.1", "5e-3"]]))
+            with self.assertRaises(ValueError):
+                margins.rows_from_tables([margins.read_table(path)], self.DEVICES)
 
     def test_missing_column_fails(self):
         print("margins: a device without its id column fails")
@@ -130,8 +134,13 @@ class ReadTest(unittest.TestCase):
     def test_missing_file_fails(self):
         print("margins: a missing device file fails")
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(OSError):
+            with self.assertRaises(MeasureError):
                 margins.read_table(os.path.join(folder, "devices0.txt"))
+
+    def test_no_time_axis_fails(self):
+        print("margins: device files without a time column fail")
+        with self.assertRaises(ValueError):
+            margins.rows_from_tables([{"v": np.array([0.0, 1.0])}], [])
 
     def test_time_axes_must_agree(self):
         print("margins: device files on different time points fail")

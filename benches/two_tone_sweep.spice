@@ -1,47 +1,0 @@
-* umbrx chain two-tone test over five levels
-.include spice/umbrx.spice
-.include spice/lna.spice
-.include benches/package.spice
-.include benches/fixture.spice
-
-* Tones at 50 and 60 MHz IF, each of source EMF emf peak
-.param flo=4492.8e6 emf=5.03m
-vsupply vdd 0 {vdd}
-ven_bias en_bias_drv 0 {vdd}
-ven_rf en_rf_drv 0 {vdd}
-vsrcp srcp srcp2 sin(0 {emf/2} {flo+50e6} 0 0 90)
-vsrcp2 srcp2 0 sin(0 {emf/2} {flo+60e6} 0 0 90)
-vsrcn srcn srcn2 sin(0 {emf/2} {flo+50e6} 0 0 270)
-vsrcn2 srcn2 0 sin(0 {emf/2} {flo+60e6} 0 0 270)
-
-* The Q LO leads the I LO by 90 degrees
-vloip loip_src 0 sin(0 0.25 {flo} 0 0 90)
-vloin loin_src 0 sin(0 0.25 {flo} 0 0 270)
-vloqp loqp_src 0 sin(0 0.25 {flo} 0 0 180)
-vloqn loqn_src 0 sin(0 0.25 {flo} 0 0 0)
-
-.save v(portp) v(portn) v(bbip) v(bbin) v(bbqp) v(bbqn)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* -50 to -30 dBm of available power in each tone, 5 dB apart
-foreach level 2.83e-3 5.03e-3 8.94e-3 15.9e-3 28.3e-3
-alterparam emf = $level
-reset
-op
-let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]*1e6
-echo "iref_ua = $&iref_ua"
-
-* 60 ns to settle, then one period of the tone spacing. The AC-coupled bias
-* lines still move after 20 ns, and their tail reads as a third-order product.
-tran 2p 160n 0 5p
-let rf = v(portp) - v(portn)
-let bbi = v(bbip) - v(bbin)
-let bbq = v(bbqp) - v(bbqn)
-wrdata two_tone_{$level}.txt rf bbi bbq
-end
-.endc
-.end
