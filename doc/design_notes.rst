@@ -200,6 +200,8 @@ Each planted fault is a patch that sign-off applies to a copy of the project, an
      - the RF wait loaded with RF_CYCLES - 2, so ready comes 23 cycles after en_rf
      - logic_bench: 28 failures
 
+A submission after the linearity redesign failed CI at the faults check: tests/faults/mixer_load_decimal.patch still held the old Rm line of xschem/mixer.sch, so none of its hunks applied. The patch was made again against the redesigned schematic, and each fault patch was applied with ``patch --dry-run`` to the committed schematics before the next CI run (2026-12-20).
+
 The degeneration fault also moves the model. ``signoff sim signoff/umbrx.toml model --corner tt`` on a patched copy of the work tree gave i_gain and q_gain of 0.241 against 0.957 without the patch (12.0 dB lower) and a model IIP3 of +4.0 dBm against -9.5 dBm. The model still followed the faulty chain's gain within 0.09 dB at 50 MHz IF and 0.30 dB at 250 MHz IF, but its IIP3 missed the chain's two-tone figure (-5.7 dBm) by 9.7 dB, because that chain compresses by only 0.014 dB at the compression run's top level. Under the load fault the model bench stops instead, because a quad switch leaves saturation at the top compression level (Vds - Vdsat of -0.45 V at tt), so no parameters are written for that chain.
 
 Weak points
