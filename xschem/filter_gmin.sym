@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -10 100 90 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=inp dir=in}
+B 5 -122.5 27.5 -117.5 32.5 {name=inn dir=in}
+B 5 117.5 7.5 122.5 12.5 {name=outp dir=out}
+B 5 117.5 27.5 122.5 32.5 {name=outn dir=out}
+B 5 -122.5 47.5 -117.5 52.5 {name=vf dir=inout}
+B 5 -122.5 67.5 -117.5 72.5 {name=vss dir=inout}
+L 4 -120 10 -100 10 {}
+T {inp} -95 4 0 0 0.15 0.15 {}
+L 4 -120 30 -100 30 {}
+T {inn} -95 24 0 0 0.15 0.15 {}
+L 4 -120 50 -100 50 {}
+T {vf} -95 44 0 0 0.15 0.15 {}
+L 4 -120 70 -100 70 {}
+T {vss} -95 64 0 0 0.15 0.15 {}
+L 4 100 10 120 10 {}
+T {outp} 95 4 0 1 0.15 0.15 {}
+L 4 100 30 120 30 {}
+T {outn} 95 24 0 1 0.15 0.15 {}
+T {@symname} -60 -30 0 0 0.2 0.2 {}
+T {@name} -60 100 0 0 0.2 0.2 {}
