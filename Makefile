@@ -117,6 +117,7 @@ test:
 	$(PYTHON) tests/test_current_sign.py
 	$(PYTHON) tests/test_model_params.py
 	$(PYTHON) tests/test_noise_dsb.py
+	$(PYTHON) tests/test_filter_measure.py
 
 signoff: build
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending

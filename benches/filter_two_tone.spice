@@ -1,0 +1,40 @@
+* umbrx filter two-tone test at node 1
+.include spice/filter.spice
+.include benches/filter_fixture.spice
+
+* Tones of switch current into node 1 of the I channel, itone peak each;
+* 43.5 and 137.5 uA give about 0.1 and 0.32 V differential per tone at node 1
+.param itone=43.5u
+vsupply vdd 0 {vdd}
+ven_bias en_bias_drv 0 {vdd}
+ven_rf en_rf_drv 0 {vdd}
+vsettle settle_drv 0 0
+itone1 inin inip sin(0 {itone} 50e6)
+itone2 inin inip sin(0 {itone} 60e6)
+
+.save v(inip) v(inin) v(outip) v(outin)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let iref_ua = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]*1e6
+echo "iref_ua = $&iref_ua"
+
+* The record starts from the operating point, and the ladder has settled
+* well before the window from 40 to 140 ns
+tran 20p 140n 0 20p
+let node1 = v(inip) - v(inin)
+let output = v(outip) - v(outin)
+wrdata two_tone_low.txt node1 output
+destroy all
+
+alterparam itone=137.5u
+reset
+tran 20p 140n 0 20p
+let node1 = v(inip) - v(inin)
+let output = v(outip) - v(outin)
+wrdata two_tone_high.txt node1 output
+.endc
+.end
