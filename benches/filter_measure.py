@@ -550,20 +550,23 @@ def rising_edge(time, value, level):
 
 
 def settle_delay(time, value, final, start, tolerance, floor):
-    """Time after start at which value last leaves final +- tolerance x max(|final|, floor)"""
+    """Time after start at which value last leaves final +- tolerance x max(|final|, floor)
+
+    A net still outside the band at the end of the record gets the record's
+    length after start, which is a lower bound of its settling time.
+    """
     band = tolerance * max(abs(final), floor)
     after = time >= start
     outside = np.abs(value[after] - final) > band
-    if outside[-1]:
-        raise MeasureError(f"not within {band * 1e3:.3g} mV of {final:.4g} V at the end of the record "
-                           f"({value[after][-1]:.4g} V)")
-    if not outside.any():
-        return 0.0
     times = time[after]
-    return max(0.0, float(times[np.nonzero(outside)[0][-1] + 1]) - start)
+    if outside[-1]:
+        return float(times[-1]) - start, False
+    if not outside.any():
+        return 0.0, True
+    return max(0.0, float(times[np.nonzero(outside)[0][-1] + 1]) - start), True
 
 
-def settle_figures(held, powerup, vdd, tolerance, tail, pd_window, current_range, floor):
+def settle_figures(held, powerup, vdd, tolerance, tail, pd_window, current_range, floor, limit=400e-9):
     held_time = column(held, "time")
     time = column(powerup, "time")
     nets = [name for name in held if name.startswith("v(") and name not in ("v(rf_on)",)]
@@ -577,25 +580,32 @@ def settle_figures(held, powerup, vdd, tolerance, tail, pd_window, current_range
     rf_on = rising_edge(time, column(powerup, "v(rf_on)"), vdd / 2)
     if rf_on < pd_window[1]:
         raise MeasureError("rf_on rises inside the power-down window")
-    delays = {}
+    if time[-1] - rf_on < limit:
+        raise MeasureError(f"the record ends {(time[-1] - rf_on) * 1e9:.0f} ns after rf_on, before the {limit * 1e9:g} ns limit")
+    delays, unsettled = {}, []
     for net in nets:
         final = window_mean(held_time, held[net], held_time[-1] - tail, held_time[-1])
-        try:
-            delays[net] = settle_delay(time, column(powerup, net), final, rf_on, tolerance, floor)
-        except MeasureError as error:
-            raise MeasureError(f"{net}: {error}")
+        delays[net], settled = settle_delay(time, column(powerup, net), final, rf_on, tolerance, floor)
+        if not settled:
+            unsettled.append(f"{net} ends at {column(powerup, net)[-1]:.4g} V against {final:.4g} V")
     return {"settle_ns": max(delays.values()) * 1e9, "pd_ua": leakage * 1e6, "rf_on_ns": rf_on * 1e9,
-            "delays": delays}
+            "delays": delays, "unsettled": unsettled}
 
 
 def cmd_settle(args):
     figures = settle_figures(read_raw(args.held), read_raw(args.powerup), args.vdd, args.tolerance, args.tail,
-                             (args.pd_start, args.pd_stop), (args.current_min, args.current_max), args.floor)
+                             (args.pd_start, args.pd_stop), (args.current_min, args.current_max), args.floor,
+                             args.limit)
     delays = figures.pop("delays")
-    print(f"rf_on rises at {figures['rf_on_ns']:.1f} ns; {len(delays)} nets judged, the slowest:")
+    print(f"rf_on rises at {figures.pop('rf_on_ns'):.1f} ns; {len(delays)} nets judged, the slowest:")
     for net, delay in sorted(delays.items(), key=lambda item: -item[1])[:args.top]:
         print(f"  {net:40s} {delay * 1e9:7.1f} ns")
-    figures.pop("rf_on_ns")
+    unsettled = figures.pop("unsettled")
+    if unsettled:
+        print(f"{len(unsettled)} nets are outside their band at the end of the record, so the settling time "
+              "is the record's length after rf_on, a lower bound:")
+        for text in unsettled:
+            print(f"  {text}")
     return figures
 
 
@@ -662,6 +672,7 @@ def main(argv=None):
     settle.add_argument("--pd-stop", type=float, required=True)
     settle.add_argument("--current-min", type=float, default=0.2e-3)
     settle.add_argument("--current-max", type=float, default=10e-3)
+    settle.add_argument("--limit", type=float, default=400e-9, help="least record after rf_on")
     settle.add_argument("--top", type=int, default=8)
     settle.set_defaults(run=cmd_settle)
 

@@ -24,7 +24,7 @@ echo "iref_ua = $&iref_ua"
 
 * The record starts from the operating point, and the ladder has settled
 * well before the window from 40 to 140 ns
-tran 20p 140n 0 20p
+tran 100p 140n 0 100p
 let node1 = v(inip) - v(inin)
 let output = v(outip) - v(outin)
 wrdata two_tone_low.txt node1 output
@@ -32,7 +32,7 @@ destroy all
 
 alterparam itone=137.5u
 reset
-tran 20p 140n 0 20p
+tran 100p 140n 0 100p
 let node1 = v(inip) - v(inin)
 let output = v(outip) - v(outin)
 wrdata two_tone_high.txt node1 output

@@ -419,11 +419,22 @@ class SettleTest(unittest.TestCase):
         figures = self.figures(*settle_raws(taus=(10e-9, 40e-9), finals=(0.9, 0.02)))
         self.assertAlmostEqual(figures["settle_ns"], 40 * math.log(20), delta=1.0)
 
-    def test_dead_or_wrong_filter_fails(self):
-        print("settle: a filter that never starts, settles elsewhere, or draws nothing when held fails")
-        for case in (settle_raws(taus=(40e-9, 0)), settle_raws(offset=0.05), settle_raws(current=1e-6)):
-            with self.assertRaises(measure.MeasureError):
-                self.figures(*case)
+    def test_dead_or_wrong_filter_reads_whole_record(self):
+        print("settle: a net that never starts, or settles elsewhere, reads the 750 ns after rf_on")
+        for case in (settle_raws(taus=(40e-9, 0)), settle_raws(offset=0.05)):
+            figures = self.figures(*case)
+            self.assertAlmostEqual(figures["settle_ns"], 750, delta=1.0)
+        self.assertEqual(len(self.figures(*settle_raws(taus=(40e-9, 0)))["unsettled"]), 1)
+        self.assertEqual(len(self.figures(*settle_raws(offset=0.05))["unsettled"]), 2)
+
+    def test_dead_held_run_fails(self):
+        print("settle: a held run that draws no current, or a record shorter than the limit, fails")
+        with self.assertRaises(measure.MeasureError):
+            self.figures(*settle_raws(current=1e-6))
+        held, powerup = settle_raws()
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_figures(measure.read_raw(held), measure.read_raw(powerup), 1.8, 0.01, 10e-9,
+                                   (20e-9, 100e-9), (0.2e-3, 10e-3), 0.1, limit=800e-9)
 
     def test_bad_input_fails(self):
         print("settle: a missing or garbled record fails")
