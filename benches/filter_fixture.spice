@@ -1,4 +1,4 @@
-* umbrx filter bench fixture: mixer loads, buffers, bias and drivers
+* umbrx filter bench fixture
 
 * supply ammeters
 vfilt vdd vdd_filt 0
@@ -21,7 +21,7 @@ bmixin 0 inin i = {imix}*min(1, max(0, v(rf_on)/{vdd}))
 bmixqp 0 inqp i = {imix}*min(1, max(0, v(rf_on)/{vdd}))
 bmixqn 0 inqn i = {imix}*min(1, max(0, v(rf_on)/{vdd}))
 
-* Hold the code's bits on their drivers; a bench sets code
+* code bits from the deck's code parameter
 vfc4 fc4_drv 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 vfc3 fc3_drv 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vfc2 fc2_drv 0 {vdd*(floor(code/4) - 2*floor(code/8))}

@@ -143,7 +143,7 @@ def response_figures(table, reference=10e6, band=(1e6, 250e6), stop=700e6):
 
 
 def pick_code(bandwidths, target=TARGET_HZ):
-    """Code whose ripple bandwidth is nearest the target; some code must lie on each side of it"""
+    """Code whose ripple bandwidth is nearest the target, which some codes must lie on each side of"""
     if len(bandwidths) != CODES:
         raise MeasureError(f"{len(bandwidths)} codes measured, not {CODES}")
     values = np.array(bandwidths, dtype=float)
@@ -225,15 +225,20 @@ def two_tone_figures(table, f1, f2, start, stop):
 
 
 def cmd_two_tone(args):
+    if len(args.records) < 2:
+        raise MeasureError("two levels are needed")
     worst = math.inf
+    levels = []
     for path in args.records:
         figures = two_tone_figures(read_table(path), args.f1, args.f2, args.start, args.stop)
+        levels.append(figures["tone_v"])
         print(f"{os.path.basename(path)}: {figures['tone_v'] * 1e3:.1f} mV per tone at node 1, "
               f"products {figures['im3_low_dbc']:.1f} and {figures['im3_high_dbc']:.1f} dBc, "
               f"IIP3 {figures['iip3_low_v']:.3f} and {figures['iip3_high_v']:.3f} V")
         worst = min(worst, figures["iip3_low_v"], figures["iip3_high_v"])
-    if len(args.records) < 2:
-        raise MeasureError("two levels are needed")
+    spread = 20 * math.log10(max(levels) / min(levels))
+    if spread < args.spread:
+        raise MeasureError(f"the levels lie {spread:.2f} dB apart, less than {args.spread:g} dB")
     return {"iip3_v": worst}
 
 
@@ -638,6 +643,7 @@ def main(argv=None):
     two_tone.add_argument("--f2", type=float, default=60e6)
     two_tone.add_argument("--start", type=float, required=True)
     two_tone.add_argument("--stop", type=float, required=True)
+    two_tone.add_argument("--spread", type=float, default=10.0, help="least spread of the levels, dB")
     two_tone.set_defaults(run=cmd_two_tone)
 
     noise = commands.add_parser("noise", help="filter noise referred to node 1")

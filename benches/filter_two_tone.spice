@@ -2,8 +2,8 @@
 .include spice/filter.spice
 .include benches/filter_fixture.spice
 
-* Tones of switch current into node 1 of the I channel, itone peak each;
-* 43.5 and 137.5 uA give about 0.1 and 0.32 V differential per tone at node 1
+* Two tones of switch current into node 1 of the I channel. Peaks of 43.5 and
+* 140 uA give about 0.1 and 0.32 V differential per tone there, 10 dB apart.
 .param itone=43.5u
 vsupply vdd 0 {vdd}
 ven_bias en_bias_drv 0 {vdd}
@@ -30,7 +30,7 @@ let output = v(outip) - v(outin)
 wrdata two_tone_low.txt node1 output
 destroy all
 
-alterparam itone=137.5u
+alterparam itone=140u
 reset
 tran 100p 140n 0 100p
 let node1 = v(inip) - v(inin)

@@ -179,7 +179,7 @@ def two_tone_record(amplitude, iip3, gain=1.2, extra=(0.0, 0.0), stop=140e-9):
 
 class TwoToneTest(unittest.TestCase):
     def run_two_tone(self, records, start=40e-9, stop=140e-9):
-        args = measure.argparse.Namespace(records=records, f1=50e6, f2=60e6, start=start, stop=stop)
+        args = measure.argparse.Namespace(records=records, f1=50e6, f2=60e6, start=start, stop=stop, spread=10.0)
         return measure.cmd_two_tone(args)
 
     def test_known_iip3(self):
@@ -191,12 +191,12 @@ class TwoToneTest(unittest.TestCase):
 
     def test_worse_product_and_level_win(self):
         print("two-tone: the stronger product and the worse level win in either order")
-        # A 40 uV product added in phase with the cubic's own lowers that product's IIP3
-        base = two_tone_record(0.03, 2.5)
-        low = self.run_two_tone([base, two_tone_record(0.03, 2.5, extra=(-40e-6, 0))])["iip3_v"]
-        high = self.run_two_tone([base, two_tone_record(0.03, 2.5, extra=(0, -40e-6))])["iip3_v"]
+        # A product added in phase with the cubic's own lowers that product's IIP3
+        base = two_tone_record(0.1, 2.5)
         product = 1.2 * 3 / 4 * 4 / (3 * 2.5 ** 2) * 0.03 ** 3
         expected = 0.03 * math.sqrt(1.2 * 0.03 / (product + 40e-6))
+        low = self.run_two_tone([base, two_tone_record(0.03, 2.5, extra=(-40e-6, 0))])["iip3_v"]
+        high = self.run_two_tone([two_tone_record(0.03, 2.5, extra=(0, -40e-6)), base])["iip3_v"]
         self.assertAlmostEqual(low, expected, delta=0.01)
         self.assertAlmostEqual(high, expected, delta=0.01)
         worse = two_tone_record(0.03, 2.0)
@@ -204,11 +204,12 @@ class TwoToneTest(unittest.TestCase):
         self.assertAlmostEqual(self.run_two_tone([worse, base])["iip3_v"], 2.0, delta=0.01)
 
     def test_bad_input_fails(self):
-        print("two-tone: a broken window, one level, a missing column or a missing file fails")
-        record = two_tone_record(0.03, 2.5)
-        cases = [dict(records=[record, record], start=40e-9, stop=135e-9),
-                 dict(records=[record, record], start=40e-9, stop=150e-9),
+        print("two-tone: a broken window, one level, levels 6 dB apart, a missing column or file fails")
+        record, loud = two_tone_record(0.03, 2.5), two_tone_record(0.1, 2.5)
+        cases = [dict(records=[record, loud], start=40e-9, stop=135e-9),
+                 dict(records=[record, loud], start=40e-9, stop=150e-9),
                  dict(records=[record]),
+                 dict(records=[record, two_tone_record(0.06, 2.5)]),
                  dict(records=[record, "/nonexistent/two_tone.txt"])]
         for case in cases:
             with self.assertRaises(measure.MeasureError):
