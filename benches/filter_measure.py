@@ -531,12 +531,14 @@ def supply_figures(plot, start, stop):
     if rail is None:
         raise MeasureError("no rail voltage in the record")
     drop = window_mean(time, column(plot, "v(vdd_filt)") - column(plot, rail), start, stop)
+    common = window_mean(time, (column(plot, "v(bbip)") + column(plot, "v(bbin)")) / 2, start, stop)
     return {
         "idd_ma": total * 1e3,
         "arrays_ma": sums["arrays"] * 1e3,
         "references_ma": sums["references"] * 1e3,
         "rest_ma": (total - sums["arrays"] - sums["references"]) * 1e3,
         "header_drop_mv": drop * 1e3,
+        "bb_cm_v": common,
     }
 
 

@@ -9,6 +9,8 @@ ven_bias en_bias_drv 0 {vdd}
 ven_rf en_rf_drv 0 {vdd}
 vsettle settle_drv 0 0
 
+.save v(bbip) v(bbin)
+
 .control
 set num_threads=1
 op

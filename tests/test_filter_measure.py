@@ -344,6 +344,7 @@ def supply_raw(total=2.4e-3, arrays=(1.1e-3, 1.1e-3), references=(0.05e-3, 0.05e
     ripple = 1 + 0.01 * np.sin(2 * math.pi * 100e6 * time)
     vectors = {"time": time, "i(vfilt)": total * ripple, "v(vdd_filt)": np.full_like(time, 1.8),
                "v(xdut.vf)": np.full_like(time, 1.8 - drop),
+               "v(bbip)": np.full_like(time, 1.13), "v(bbin)": np.full_like(time, 1.09),
                "i(v.xdut.vprobe_header_xheader_2)": total * ripple}
     for name, value in zip(("xi", "xq"), arrays):
         vectors[f"i(v.xdut.{name}.vprobe_arrays_xf1_4)"] = np.full_like(time, value / 2)
@@ -355,13 +356,14 @@ def supply_raw(total=2.4e-3, arrays=(1.1e-3, 1.1e-3), references=(0.05e-3, 0.05e
 
 class SupplyTest(unittest.TestCase):
     def test_known_split(self):
-        print("supply: 2.4 mA split into 2.2 mA of arrays and 0.1 mA of references, 30 mV across the header")
+        print("supply: 2.4 mA split into 2.2 mA of arrays and 0.1 mA of references, 30 mV across the header, 1.11 V out")
         figures = measure.supply_figures(measure.read_raw(supply_raw()), 20e-9, 60e-9)
         self.assertAlmostEqual(figures["idd_ma"], 2.4, delta=0.003)
         self.assertAlmostEqual(figures["arrays_ma"], 2.2, delta=1e-6)
         self.assertAlmostEqual(figures["references_ma"], 0.1, delta=1e-6)
         self.assertAlmostEqual(figures["rest_ma"], 0.1, delta=0.003)
         self.assertAlmostEqual(figures["header_drop_mv"], 30, delta=1e-6)
+        self.assertAlmostEqual(figures["bb_cm_v"], 1.11, delta=1e-6)
 
     def test_unequal_channels(self):
         print("supply: channels of 1.5 and 0.7 mA add up in either order")
