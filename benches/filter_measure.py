@@ -114,8 +114,19 @@ def ripple_bandwidth(freq, transfer, reference=10e6, depth_db=3.0):
     if len(after) == 0:
         raise MeasureError(f"the gain never falls {depth_db:g} dB below its value at {reference / 1e6:g} MHz")
     index = after[0]
-    fraction = (level[index - 1] - floor) / (level[index - 1] - level[index])
-    corner = math.exp(math.log(freq[index - 1]) + fraction * math.log(freq[index] / freq[index - 1]))
+    if index < 2:
+        raise MeasureError("the gain falls 3 dB at the start of the sweep")
+
+    # Fit a parabola in log frequency through the crossing and the two points before it
+    span = np.log(freq[index - 2:index + 1])
+    coefficients = np.polyfit(span - span[1], level[index - 2:index + 1] - floor, 2)
+    roots = [root.real + span[1] for root in np.roots(coefficients) if abs(root.imag) < 1e-12]
+    inside = [root for root in roots if span[1] - 1e-12 <= root <= span[2] + 1e-12]
+    if inside:
+        corner = math.exp(inside[0])
+    else:
+        fraction = (level[index - 1] - floor) / (level[index - 1] - level[index])
+        corner = math.exp(span[1] + fraction * (span[2] - span[1]))
     return corner / EDGE_RATIO
 
 

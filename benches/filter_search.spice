@@ -36,7 +36,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vfc2 dc = bit2
   alter vfc1 dc = bit1
   alter vfc0 dc = bit0
-  ac dec 100 1e6 1e9
+  ac dec 50 1e6 1e9
   let output = mag(v(outip) - v(outin))
   let node1 = mag(v(inip) - v(inin))
   wrdata search_{$code}.txt output node1

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import filter_measure as measure  # noqa: E402
 
-FREQ = np.logspace(6, 9, 301)
+FREQ = np.logspace(6, 9, 151)
 
 
 def temporary(text, suffix=".txt"):
