@@ -1,7 +1,7 @@
 # umbrx build and checks
 
 SHELL := bash
-CELLS := bias lna_core mixer bbuf filter_gm filter_gmin filter_node1 filter_node2 filter_node3 filter_node4 filter_node5 filter_header filter_bias
+CELLS := bias lna_core mixer bbuf filter_gm filter_gmin filter_gyrator34 filter_gyrator45 filter_node1 filter_node2 filter_node3 filter_node4 filter_node5 filter_header filter_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
