@@ -2,9 +2,10 @@
 .include spice/filter.spice
 .include benches/filter_fixture.spice
 
-* Two tones of switch current into node 1 of the I channel. Peaks of 43.5 and
-* 140 uA give about 0.1 and 0.32 V differential per tone there, 10 dB apart.
-.param itone=43.5u
+* Two tones of switch current into node 1 of the I channel. Peaks of 19.5 and
+* 61.7 uA give about 45 and 140 mV differential per tone there, 10 dB apart,
+* which is what the chain's two-tone test at -45 and -35 dBm puts on node 1.
+.param itone=19.5u
 vsupply vdd 0 {vdd}
 ven_bias en_bias_drv 0 {vdd}
 ven_rf en_rf_drv 0 {vdd}
@@ -30,7 +31,7 @@ let output = v(outip) - v(outin)
 wrdata two_tone_low.txt node1 output
 destroy all
 
-alterparam itone=140u
+alterparam itone=61.7u
 reset
 tran 100p 140n 0 100p
 let node1 = v(inip) - v(inin)
