@@ -14,7 +14,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=rf_onb}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vf}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {rail header, hvt for leakage, 37 mV at ff_hot with 4.4 mA} 170 -25 0 0 0.16 0.16 {}
+T {rail header, hvt for leakage, 38 mV drop at ff_hot with 4.2 mA} 170 -25 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=Mip L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l6 lab=rf_on}

@@ -65,7 +65,7 @@ T {cross inverter, keeps node 1 lightly damped for the mixer pole} 2570 -185 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cfp model=cap_mim_m3_1 W=1.82 L=1.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l33 lab=p}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l34 lab=vss}
-T {fixed part, 7.8 fF, sets code 0 near half of the tt need} 170 375 0 0 0.16 0.16 {}
+T {fixed part, 7.8 fF, sets the code-0 share of the node need} 170 375 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=Cb0p model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l35 lab=p}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l36 lab=b0p}
@@ -123,7 +123,7 @@ T {estimate: node wiring and bank routing, 8 fF} 4970 375 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cfn model=cap_mim_m3_1 W=1.82 L=1.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l67 lab=n}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l68 lab=vss}
-T {fixed part, 7.8 fF, sets code 0 near half of the tt need} 170 975 0 0 0.16 0.16 {}
+T {fixed part, 7.8 fF, sets the code-0 share of the node need} 170 975 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=Cb0n model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 970 0 1 {name=l69 lab=n}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=l70 lab=b0n}
@@ -182,4 +182,4 @@ C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=Rd W=0.35 L=73.6 model=res_hig
 C {devices/lab_pin.sym} 0 1570 0 1 {name=l101 lab=p}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=l102 lab=n}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l103 lab=vss}
-T {74 kohm across the node, 27 uS at tt: a fixed resistor damps more where gm is low, which evens the node Q over the corners} 170 1575 0 0 0.16 0.16 {}
+T {74 kohm across the node damps it by 27 uS, more in proportion where gm is low, which evens the node Q over the corners} 170 1575 0 0 0.16 0.16 {}

@@ -41,7 +41,7 @@ T {node 5 termination, 1.37 units at 2.4 units of admittance, also its common mo
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cfp model=cap_mim_m3_1 W=2.97 L=2.97 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l17 lab=p}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l18 lab=vss}
-T {fixed part, 19.5 fF, sets code 0 near half of the tt need} 170 375 0 0 0.16 0.16 {}
+T {fixed part, 19.5 fF, sets the code-0 share of the node need} 170 375 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=Cb0p model=cap_mim_m3_1 W=2.26 L=2.26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l19 lab=p}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l20 lab=b0p}
@@ -99,7 +99,7 @@ T {estimate: node wiring and bank routing, 8 fF} 4970 375 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cfn model=cap_mim_m3_1 W=2.97 L=2.97 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l51 lab=n}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l52 lab=vss}
-T {fixed part, 19.5 fF, sets code 0 near half of the tt need} 170 975 0 0 0.16 0.16 {}
+T {fixed part, 19.5 fF, sets the code-0 share of the node need} 170 975 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=Cb0n model=cap_mim_m3_1 W=2.26 L=2.26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 970 0 1 {name=l53 lab=n}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=l54 lab=b0n}
