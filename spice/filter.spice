@@ -2,8 +2,9 @@
 
 * One channel
 * Forward cells are crossed (+gm) and return cells straight (-gm), so every ladder
-* node follows node 1 in phase. Nodes 1 to 3 swing about 0.62 of the mixer node and
-* node 5 about 1.2; the cells between them are scaled to match.
+* node follows node 1 in phase. Nodes 1 to 3 swing about 0.62 times the mixer node,
+* node 4 about 0.85 and node 5 about 1.2, and the gyrators to nodes 4 and 5 are
+* scaled to match, which keeps the inner cells' distortion down.
 .subckt filter_channel inp inn outp outn fc4 fc3 fc2 fc1 fc0 settle vf vss
 xbias inp inn gp gn n5p n5n outp outn settle vf vss filter_bias
 xin gn gp n1p n1n vf vss filter_gmin
