@@ -2,9 +2,9 @@
 
 * One channel
 * Forward cells are crossed (+gm) and return cells straight (-gm), so every ladder
-* node follows node 1 in phase. Nodes 1 to 3 swing about 0.62 times the mixer node,
-* node 4 about 0.85 and node 5 about 1.2, and the gyrators to nodes 4 and 5 are
-* scaled to match, which keeps the inner cells' distortion down.
+* node follows node 1 in phase. In the pass band nodes 1 to 3 swing 0.5 to 0.76 times
+* the mixer node and nodes 4 and 5 about 1.0 (tt), because the gyrators to nodes 4 and 5
+* are scaled up. The smaller inner swings keep the inner cells' distortion down.
 .subckt filter_channel inp inn outp outn fc4 fc3 fc2 fc1 fc0 settle vf vss
 xbias inp inn gp gn n5p n5n outp outn settle vf vss filter_bias
 xin gn gp n1p n1n vf vss filter_gmin
