@@ -26,8 +26,9 @@ op
 let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "iref_ua = $&iref_ua"
 
-* 20 ns to settle, then two IF periods
-tran 2p 28n 0 5p
+* 60 ns for the AC-coupled bias lines to settle, as in chain_if50, then two
+* IF periods
+tran 2p 68n 0 5p
 let rf = v(portp) - v(portn)
 let bbi = v(bbip) - v(bbin)
 let bbq = v(bbqp) - v(bbqn)

@@ -14,6 +14,10 @@ class MeasureError(Exception):
     pass
 
 
+# The chain's AC-coupled bias lines settle for 60 ns before any transient is measured
+SETTLE_S = 60e-9
+
+
 def run_path(path):
     """A relative path names a file in the run folder of the deck."""
     if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
@@ -72,8 +76,17 @@ def tone(time, value, frequency, periods):
     return 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
 
 
+def check_settled(time, span, what="record"):
+    """Fail when the measured window, the last span of a transient record, starts before SETTLE_S"""
+    start = time[-1] - span
+    if start < SETTLE_S - 1e-12:
+        raise MeasureError(f"{what} is measured from {start * 1e9:.1f} ns, before the chain has settled "
+                           f"at {SETTLE_S * 1e9:.0f} ns")
+
+
 def chain_figures(table, f_rf, f_if, periods=2):
     time = column(table, "time")
+    check_settled(time, periods / f_if, "chain record")
     port = column(table, "rf")
     rf = tone(time, port, f_rf, periods * f_rf / f_if)
     if abs(rf) == 0:
@@ -105,6 +118,7 @@ def desense_figures(reference, blocked, f_rf, f_if, periods=2):
 
     def baseband(table):
         time = column(table, "time")
+        check_settled(time, periods / f_if, "blocker record")
         return {channel: abs(tone(time, column(table, f"bb{channel}"), f_if, periods)) for channel in "iq"}
 
     clear = baseband(reference)

@@ -32,8 +32,8 @@ op
 let iref_ua = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "iref_ua = $&iref_ua"
 
-* 20 ns to settle, then two periods of the lower IF
-tran 2p 60n 0 5p
+* 60 ns to settle, then two periods of the lower IF
+tran 2p 100n 0 5p
 let lna = v(xdut.lnap) - v(xdut.lnan)
 let bbi = v(bbip) - v(bbin)
 let bbq = v(bbqp) - v(bbqn)

@@ -27,11 +27,11 @@ def write_table(names, columns):
     return handle.name
 
 
-def chain_record(rf_peak, i_peak, q_peak, q_lag_deg, stop=60e-9):
+def chain_record(rf_peak, i_peak, q_peak, q_lag_deg, stop=100e-9):
     # Uneven steps, as a transient writes them
     rng = np.random.default_rng(7)
     time = np.cumsum(rng.uniform(2e-12, 8e-12, size=int(stop / 5e-12)))
-    time = time[time <= stop]
+    time = np.append(time[time < stop], stop)
     rf = rf_peak * np.cos(2 * math.pi * F_RF * time + 0.3)
     bbi = i_peak * np.cos(2 * math.pi * F_IF * time) + 0.2 * i_peak * np.cos(2 * math.pi * F_LO * time)
     bbq = q_peak * np.cos(2 * math.pi * F_IF * time - math.radians(q_lag_deg))
@@ -81,19 +81,31 @@ class ChainTest(unittest.TestCase):
         self.assertAlmostEqual(self.figures(0.01, 0.1, 0.1, 87)["iq_phase_err_deg"], 3.0, delta=0.1)
         self.assertAlmostEqual(self.figures(0.01, 0.1, 0.1, -90)["iq_phase_err_deg"], 180.0, delta=0.1)
 
+    def test_unsettled_record_fails(self):
+        print("chain: a record measured before 60 ns fails, one measured from 60 ns passes")
+        with self.assertRaises(measure.MeasureError):
+            self.figures(0.01, 0.1, 0.1, 90, 99e-9)
+        self.assertAlmostEqual(self.figures(0.01, 0.1, 0.1, 90, 100e-9)["cg_db"], 20.0, delta=0.05)
+
+    def test_settled_window_at_250_mhz(self):
+        print("chain: two 250 MHz periods end at 68 ns and pass, at 28 ns they fail")
+        measure.check_settled(np.linspace(0, 68e-9, 6801), 2 / 250e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.check_settled(np.linspace(0, 28e-9, 2801), 2 / 250e6)
+
     def test_missing_column_fails(self):
         print("chain: a record without the Q output fails")
-        time = np.linspace(0, 60e-9, 6001)
+        time = np.linspace(0, 100e-9, 10001)
         path = write_table(["time", "rf", "bbi"], [time, np.cos(time), np.cos(time)])
         with self.assertRaises(measure.MeasureError):
             measure.chain_figures(measure.read_table(path), F_RF, F_IF)
 
 
-def blocked_record(i_peak, q_peak, blocker_peak=0.0, stop=60e-9):
+def blocked_record(i_peak, q_peak, blocker_peak=0.0, stop=100e-9):
     """Chain record with a blocker at 5192.8 MHz at the port and its 700 MHz product at baseband"""
     rng = np.random.default_rng(7)
     time = np.cumsum(rng.uniform(2e-12, 8e-12, size=int(stop / 5e-12)))
-    time = time[time <= stop]
+    time = np.append(time[time < stop], stop)
     product = 0.5 * blocker_peak * np.cos(2 * math.pi * 700e6 * time + 1.1)
     rf = 0.004 * np.cos(2 * math.pi * F_RF * time + 0.3) + blocker_peak * np.cos(2 * math.pi * 5192.8e6 * time)
     bbi = i_peak * np.cos(2 * math.pi * F_IF * time) + product
@@ -111,7 +123,8 @@ class DesenseTest(unittest.TestCase):
         reference = blocked_record(0.16, 0.16)
         figures = self.run_desense(reference, [f"5192:{reference}"])
         self.assertAlmostEqual(figures["desense_db"], 0.0, places=9)
-        self.assertAlmostEqual(figures["cg_db"], 20 * math.log10(40), delta=0.02)
+        # Linear interpolation of the 4.5 GHz port tone on steps of up to 8 ps reads it up to 0.03 dB low
+        self.assertAlmostEqual(figures["cg_db"], 20 * math.log10(40), delta=0.04)
         figures = self.run_desense(reference, [f"5192:{blocked_record(0.16, 0.16, 0.028)}"])
         self.assertAlmostEqual(figures["desense_db"], 0.0, delta=0.005)
 
@@ -158,6 +171,14 @@ class DesenseTest(unittest.TestCase):
                  (reference, [f"5192:{reference}", f"5192:{reference}"]),
                  (reference, [])]
         for reference_path, blocked in cases:
+            with self.assertRaises(measure.MeasureError):
+                self.run_desense(reference_path, blocked)
+
+    def test_unsettled_records_fail(self):
+        print("desense: a reference or a blocker record measured from 20 ns fails")
+        settled = blocked_record(0.16, 0.16)
+        early = blocked_record(0.16, 0.16, 0.028, stop=60e-9)
+        for reference_path, blocked in ((early, [f"5192:{settled}"]), (settled, [f"5192:{early}"])):
             with self.assertRaises(measure.MeasureError):
                 self.run_desense(reference_path, blocked)
 
