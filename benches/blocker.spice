@@ -18,11 +18,13 @@ vsrcn srcn blkn sin(0 {arf/2} {flo+fif} 0 0 270)
 vblkp blkp 0 sin(0 {ablk/2} {fblk} 0 0 90)
 vblkn blkn 0 sin(0 {ablk/2} {fblk} 0 0 270)
 
-* The Q LO leads the I LO by 90 degrees
-vloip loip_src 0 sin(0 0.25 {flo} 0 0 90)
-vloin loin_src 0 sin(0 0.25 {flo} 0 0 270)
-vloqp loqp_src 0 sin(0 0.25 {flo} 0 0 180)
-vloqn loqn_src 0 sin(0 0.25 {flo} 0 0 0)
+* The Q LO leads the I LO by 90 degrees. Every LO line starts at zero and
+* reaches its full swing after 2 ns, as in chain_two_tone.
+.param alo=0.25
+bloip loip_src 0 v = {alo}*min(time/2e-9, 1)*cos(2*pi*{flo}*time)
+bloin loin_src 0 v = -{alo}*min(time/2e-9, 1)*cos(2*pi*{flo}*time)
+bloqp loqp_src 0 v = -{alo}*min(time/2e-9, 1)*sin(2*pi*{flo}*time)
+bloqn loqn_src 0 v = {alo}*min(time/2e-9, 1)*sin(2*pi*{flo}*time)
 
 .save v(portp) v(portn) v(bbip) v(bbin) v(bbqp) v(bbqn)
 + @m.xdut.xmixer.xmfp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xmixer.xmfn.msky130_fd_pr__pfet_01v8_hvt[id]
@@ -44,8 +46,8 @@ let isw_n = @m.xdut.xmixer.xmfn.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xmixe
 let isw_op_ma = 1e3*(isw_p lt isw_n ? isw_p : isw_n)
 echo "isw_op_ma = $&isw_op_ma"
 
-* Run without the blocker, 20 ns to settle and then two IF periods
-tran 2p 60n 0 5p
+* Run without the blocker, 60 ns to settle and then two IF periods
+tran 2p 100n 0 5p
 let rf = v(portp) - v(portn)
 let bbi = v(bbip) - v(bbin)
 let bbq = v(bbqp) - v(bbqn)
@@ -60,15 +62,15 @@ alterparam ablk = 28.28m
 foreach frequency 5192.8e6 5792.8e6
 alterparam fblk = $frequency
 reset
-tran 2p 60n 0 5p
+tran 2p 100n 0 5p
 let rf = v(portp) - v(portn)
 let bbi = v(bbip) - v(bbin)
 let bbq = v(bbqp) - v(bbqn)
 wrdata blocker_{$frequency}.txt rf bbi bbq
 let isw_p = @m.xdut.xmixer.xmfp.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xmixer.xmgp.msky130_fd_pr__nfet_01v8_lvt[id]
 let isw_n = @m.xdut.xmixer.xmfn.msky130_fd_pr__pfet_01v8_hvt[id] - @m.xdut.xmixer.xmgn.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran isw_p_min min isw_p from=20n to=60n
-meas tran isw_n_min min isw_n from=20n to=60n
+meas tran isw_p_min min isw_p from=60n to=100n
+meas tran isw_n_min min isw_n from=60n to=100n
 let isw_ma = 1e3*(isw_p_min lt isw_n_min ? isw_p_min : isw_n_min)
 if isw_ma lt $isw_low
 set isw_low = "$&isw_ma"

@@ -14,11 +14,15 @@ vsrcp2 srcp2 0 sin(0 {emf/2} {flo+60e6} 0 0 90)
 vsrcn srcn srcn2 sin(0 {emf/2} {flo+50e6} 0 0 270)
 vsrcn2 srcn2 0 sin(0 {emf/2} {flo+60e6} 0 0 270)
 
-* The Q LO leads the I LO by 90 degrees
-vloip loip_src 0 sin(0 0.25 {flo} 0 0 90)
-vloin loin_src 0 sin(0 0.25 {flo} 0 0 270)
-vloqp loqp_src 0 sin(0 0.25 {flo} 0 0 180)
-vloqn loqn_src 0 sin(0 0.25 {flo} 0 0 0)
+* The Q LO leads the I LO by 90 degrees. Every LO line starts at zero and
+* reaches its full swing after 2 ns. A sine that starts at its peak leaves the
+* 2 pF coupling capacitors charged off their mean, and the I outputs then
+* settle with a 10 ns time constant, which reads as a third-order product.
+.param alo=0.25
+bloip loip_src 0 v = {alo}*min(time/2e-9, 1)*cos(2*pi*{flo}*time)
+bloin loin_src 0 v = -{alo}*min(time/2e-9, 1)*cos(2*pi*{flo}*time)
+bloqp loqp_src 0 v = -{alo}*min(time/2e-9, 1)*sin(2*pi*{flo}*time)
+bloqn loqn_src 0 v = {alo}*min(time/2e-9, 1)*sin(2*pi*{flo}*time)
 
 .save v(portp) v(portn) v(bbip) v(bbin) v(bbqp) v(bbqn)
 

@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, chain_figures, column, read_figure, read_lines, read_table,  # noqa: E402
-                     run_command, run_path, settle_time, tail_mean, tone)
+from measure import (MeasureError, chain_figures, check_settled, column, read_figure, read_lines,  # noqa: E402
+                     read_table, run_command, run_path, running_integral, settle_time, tail_mean, tone)
 
 F_LO = 4492.8e6
 BOLTZMANN_T0 = 1.380649e-23 * 290
@@ -81,6 +81,7 @@ def one_pole(f_low, gain_low, f_high, gain_high):
 def mixer_fit(table, if_low=50e6, if_high=250e6, span=40e-9):
     """Gains and poles of I and Q from the LNA output"""
     time = column(table, "time")
+    check_settled(time, span, "mixer record")
     gains = {}
     for frequency in (if_low, if_high):
         drive = tone(time, column(table, "lna"), F_LO + frequency, span * (F_LO + frequency))
@@ -118,9 +119,14 @@ def drift_free_tone(time, value, frequency, periods):
     return cos_part - 1j * sin_part
 
 
-def iq_balance(table, i_name, q_name, periods, measure=tone):
-    """Q's gain over I's in dB, and I's lead over Q less 90 degrees, at the IF, both signed"""
+def iq_balance(table, i_name, q_name, periods, measure=tone, transient=False):
+    """Q's gain over I's in dB, and I's lead over Q less 90 degrees, at the IF, both signed
+
+    A transient record of the transistors must be measured after the chain has settled.
+    """
     time = column(table, "time")
+    if transient:
+        check_settled(time, periods / IQ_IF, "I/Q record")
     i_out = measure(time, column(table, i_name), IQ_IF, periods)
     q_out = measure(time, column(table, q_name), IQ_IF, periods)
     if abs(i_out) == 0 or abs(q_out) == 0:
@@ -273,12 +279,12 @@ def cmd_params(args):
     params["noise_port_v_rthz"] = noise_density(nf_db, params["port_gain"])
 
     # Nominal I/Q balance as the transistor chain shows it at 50 MHz IF
-    chain = iq_balance(read_table(args.chain_if50), "bbi", "bbq", IQ_CHAIN_PERIODS)
+    chain = iq_balance(read_table(args.chain_if50), "bbi", "bbq", IQ_CHAIN_PERIODS, transient=True)
     params.update(iq_fit(params, *chain))
 
     # Spread of the mismatch samples about the nominal mixer run
-    nominal = iq_balance(read_table(args.iq), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone)
-    samples = [iq_balance(read_table(path), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone)
+    nominal = iq_balance(read_table(args.iq), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone, transient=True)
+    samples = [iq_balance(read_table(path), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone, transient=True)
                for path in args.iq_samples]
     params["iq_gain_sigma_db"], params["iq_phase_sigma_deg"] = iq_spread(nominal, samples)
 
@@ -349,22 +355,44 @@ def cmd_compare(args):
 def cmd_iq(args):
     """Model against transistor I/Q balance at 50 MHz IF, each run nominal"""
     model = iq_balance(read_table(args.model), "bb_i", "bb_q", IQ_CHAIN_PERIODS)
-    chain = iq_balance(read_table(args.chain), "bbi", "bbq", IQ_CHAIN_PERIODS)
+    chain = iq_balance(read_table(args.chain), "bbi", "bbq", IQ_CHAIN_PERIODS, transient=True)
     return {"iq_gain_model_db": model[0], "iq_gain_chain_db": chain[0],
             "iq_gain_fit_err_db": abs(model[0] - chain[0]),
             "iq_phase_model_deg": model[1], "iq_phase_chain_deg": chain[1],
             "iq_phase_fit_err_deg": abs(model[1] - chain[1])}
 
 
-def two_tone(time, output, low, high):
-    """Amplitudes of the lower tone and of the lower third-order product, over whole periods of the spacing"""
+def two_tone(time, output, low, high, average=0.0):
+    """Amplitudes of the lower tone and of the lower third-order product, over whole periods of the spacing
+
+    Both tones and both third-order products are fitted together with an offset, a slope and a
+    curvature, because the outputs still drift by a fraction of a millivolt after settling, and a
+    plain transform leaks that drift into a product some 75 dB below the tones. With average set,
+    the record is first averaged over that span, one LO period, so that the LO at the outputs,
+    whose 4.5 GHz is no whole number of cycles of the window, does not leak into the product.
+    """
     spacing = high - low
-    periods = math.floor((time[-1] - time[0]) * spacing + 1e-6)
+    periods = math.floor((time[-1] - time[0] - average) * spacing + 1e-6)
     if periods < 1:
         raise MeasureError("two-tone record is shorter than one period of the tone spacing")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
     span = periods / spacing
-    fundamental = abs(tone(time, output, low, span * low))
-    product = abs(tone(time, output, 2 * low - high, span * (2 * low - high)))
+    stop = time[-1]
+    count = max(int(64 * span * (2 * high - low)), int(8 * np.count_nonzero(time >= stop - span)))
+    grid = stop - span + (np.arange(count) + 0.5) * span / count
+    if average > 0:
+        integral = running_integral(time, output)
+        samples = (np.interp(grid, time, integral) - np.interp(grid - average, time, integral)) / average
+    else:
+        samples = np.interp(grid, time, output)
+    offset = (grid - (stop - span / 2)) / span
+    columns = [np.ones_like(grid), offset, offset ** 2]
+    for frequency in (low, 2 * low - high, high, 2 * high - low):
+        columns += [np.cos(2 * math.pi * frequency * grid), np.sin(2 * math.pi * frequency * grid)]
+    fit = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    fundamental = math.hypot(fit[3], fit[4])
+    product = math.hypot(fit[5], fit[6])
     if fundamental == 0 or product == 0:
         raise MeasureError("two-tone record lacks a tone or its third-order product")
     return fundamental, product, span
@@ -385,7 +413,8 @@ def chain_iip3(paths, emfs, low, high):
         time = column(table, "time")
         figures[f"tone_dbm_{level}"] = available_dbm(emf)
         for channel in ("i", "q"):
-            fundamental, product, _ = two_tone(time, column(table, "bb" + channel), low, high)
+            fundamental, product, span = two_tone(time, column(table, "bb" + channel), low, high, 1 / F_LO)
+            check_settled(time, span, "two-tone record")
             figures[f"im3_{channel}_dbc_{level}"] = db(product / fundamental)
             figures[f"iip3_{channel}_dbm_{level}"] = available_dbm(emf * math.sqrt(fundamental / product))
     figures["iip3_dbm"] = min(value for name, value in figures.items() if name.startswith("iip3_"))

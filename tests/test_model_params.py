@@ -35,7 +35,7 @@ def model_record(frequency, port, gain_i_db, gain_q_db, periods=2, step=50e-12):
                         port * 10 ** (gain_q_db / 20) * np.sin(phase)])
 
 
-def chain_record(frequency, port, gain_i_db, gain_q_db, stop=60e-9, lead_deg=90.0):
+def chain_record(frequency, port, gain_i_db, gain_q_db, stop=100e-9, lead_deg=90.0):
     time = np.linspace(0, stop, int(stop / 4e-12) + 1)
     phase = 2 * math.pi * frequency * time
     rf = port * np.cos(2 * math.pi * (F_LO + frequency) * time)
@@ -53,13 +53,18 @@ def iq_record(gain_db, lead_deg, names=("bbi", "bbq"), stop=60e-9):
                         0.01 * 10 ** (gain_db / 20) * np.cos(phase - math.radians(lead_deg))])
 
 
-def two_tone_record(emf, iip3_dbm, stop=160e-9):
-    """Transistor two-tone record whose lower third-order product gives iip3_dbm for tones of emf each"""
+def two_tone_record(emf, iip3_dbm, stop=160e-9, drift=0.0, lo=0.0):
+    """Transistor two-tone record whose lower third-order product gives iip3_dbm for tones of emf each
+
+    drift adds a settling offset of that many times the tone, with a 100 ns time constant, and lo
+    an LO feedthrough of that many times the tone.
+    """
     iip3_emf = math.sqrt(8 * 100 * 1e-3 * 10 ** (iip3_dbm / 10))
     product = (emf / iip3_emf) ** 2
-    time = np.linspace(0, stop, int(stop / 20e-12) + 1)
+    time = np.linspace(0, stop, int(stop / 5e-12) + 1)
     out = (np.cos(2 * math.pi * 50e6 * time) + np.cos(2 * math.pi * 60e6 * time)
-           + product * np.cos(2 * math.pi * 40e6 * time))
+           + product * np.cos(2 * math.pi * 40e6 * time) + drift * np.exp(-time / 100e-9)
+           + lo * np.cos(2 * math.pi * F_LO * time + 0.7))
     rf = emf / 2 * (np.cos(2 * math.pi * (F_LO + 50e6) * time) + np.cos(2 * math.pi * (F_LO + 60e6) * time))
     return write_table(["time", "rf", "bbi", "bbq"], [time, rf, out, out])
 
@@ -115,6 +120,33 @@ class OnePoleTest(unittest.TestCase):
         print("one pole: gain rising with frequency fails")
         with self.assertRaises(MeasureError):
             model_params.one_pole(50e6, 1.0, 250e6, 1.1)
+
+
+def mixer_record(stop):
+    """LNA output with tones at 50 and 250 MHz IF, I and Q through a gain of 0.8 and a 500 MHz pole"""
+    time = np.linspace(0, stop, int(stop / 2e-12) + 1)
+    lna, bbi, bbq = 0 * time, 0 * time, 0 * time
+    for frequency in (50e6, 250e6):
+        response = 0.8 / (1 + 1j * frequency / 500e6)
+        lna = lna + 0.01 * np.cos(2 * math.pi * (F_LO + frequency) * time)
+        phase = 2 * math.pi * frequency * time + np.angle(response)
+        bbi = bbi + 0.01 * abs(response) * np.cos(phase)
+        bbq = bbq + 0.01 * abs(response) * np.sin(phase)
+    return read_table(write_table(["time", "lna", "bbi", "bbq"], [time, lna, bbi, bbq]))
+
+
+class MixerFitTest(unittest.TestCase):
+    def test_known_gain_and_pole(self):
+        print("mixer: gain 0.8 and pole 500 MHz from a record measured from 60 to 100 ns")
+        fit = model_params.mixer_fit(mixer_record(100e-9))
+        for channel in ("i", "q"):
+            self.assertAlmostEqual(fit[f"{channel}_gain"], 0.8, delta=0.01)
+            self.assertAlmostEqual(fit[f"{channel}_pole_hz"] / 500e6, 1, delta=0.03)
+
+    def test_unsettled_record_fails(self):
+        print("mixer: a record measured from 20 ns fails")
+        with self.assertRaises(MeasureError):
+            model_params.mixer_fit(mixer_record(60e-9))
 
 
 class CompressionTest(unittest.TestCase):
@@ -307,7 +339,7 @@ class CommandTest(unittest.TestCase):
         return self.run_main(["compare", "--model-if50", model_record(50e6, 2e-3, 32.0, 32.2),
                               "--model-if250", model_if250,
                               "--chain-if50", chain_record(50e6, 2e-3, 32.3, 32.0),
-                              "--chain-if250", chain_record(250e6, 2e-3, 30.0, 30.0, stop=28e-9)])
+                              "--chain-if250", chain_record(250e6, 2e-3, 30.0, 30.0, stop=68e-9)])
 
     def test_compare_known(self):
         print("compare: 0.3 dB below on I at 50 MHz, 0.5 dB above on Q at 250 MHz")
@@ -315,7 +347,8 @@ class CommandTest(unittest.TestCase):
         self.assertEqual(code, 0)
         figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
         self.assertAlmostEqual(figures["cg_err_if50_db"], 0.3, delta=0.02)
-        self.assertAlmostEqual(figures["cg_err_if250_db"], 0.5, delta=0.02)
+        # The RF window holds 37.9 periods at 250 MHz IF, so the port tone reads up to 0.03 dB off
+        self.assertAlmostEqual(figures["cg_err_if250_db"], 0.5, delta=0.04)
 
     def test_missing_record_fails(self):
         print("compare: a missing model record fails")
@@ -397,7 +430,7 @@ class CommandTest(unittest.TestCase):
         self.assertAlmostEqual(figures["chain_iip3_i_dbm_1"], -10.0, delta=0.01)
         self.assertAlmostEqual(figures["chain_iip3_q_dbm_2"], -11.0, delta=0.01)
         self.assertAlmostEqual(figures["iip3_chain_dbm"], -11.0, delta=0.01)
-        self.assertAlmostEqual(figures["iip3_err_db"], abs(figures["iip3_dbm"] + 11.0), delta=1e-4)
+        self.assertAlmostEqual(figures["iip3_err_db"], abs(figures["iip3_dbm"] - figures["iip3_chain_dbm"]), delta=1e-4)
         self.assertNotIn("chain_iip3_dbm", figures)
 
     def test_chain_iip3_lower_level_in_either_order(self):
@@ -407,7 +440,8 @@ class CommandTest(unittest.TestCase):
                                       [5.03e-3, 15.9e-3])
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["iip3_chain_dbm"], -12.0, delta=0.01)
-            self.assertAlmostEqual(figures["iip3_err_db"], abs(figures["iip3_dbm"] + 12.0), delta=1e-4)
+            self.assertAlmostEqual(figures["iip3_err_db"], abs(figures["iip3_dbm"] - figures["iip3_chain_dbm"]),
+                                   delta=1e-4)
 
     def test_model_above_and_below_chain(self):
         print("iip3: the error is the size of the difference, model above or below the chain")
@@ -417,6 +451,28 @@ class CommandTest(unittest.TestCase):
             code, figures = self.iip3([two_tone_record(5.03e-3, chain_dbm)], [5.03e-3])
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["iip3_err_db"], 0.7, delta=0.1)
+
+    def test_drift_is_not_a_product(self):
+        print("iip3: an offset of 0.02 of a tone settling with tau 100 ns leaves -10 dBm within 0.1 dB")
+        # A plain transform of the same record reads -11.4 dBm
+        plain = model_params.chain_iip3([two_tone_record(5.03e-3, -10.0)], [5.03e-3], 50e6, 60e6)
+        drifting = model_params.chain_iip3([two_tone_record(5.03e-3, -10.0, drift=0.02)], [5.03e-3], 50e6, 60e6)
+        self.assertAlmostEqual(plain["iip3_dbm"], -10.0, delta=0.01)
+        self.assertAlmostEqual(drifting["iip3_dbm"], -10.0, delta=0.1)
+
+    def test_lo_is_not_a_product(self):
+        print("iip3: an LO at the outputs of 0.2 of a tone leaves -8 dBm within 0.1 dB")
+        # Without the average over one LO period the same record reads -7.5 dBm
+        figures = model_params.chain_iip3([two_tone_record(5.03e-3, -8.0, lo=0.2)], [5.03e-3], 50e6, 60e6)
+        self.assertAlmostEqual(figures["iip3_dbm"], -8.0, delta=0.1)
+
+    def test_unsettled_records_fail(self):
+        print("iip3 and iq: a transistor record measured before 60 ns fails")
+        code, figures = self.iip3([two_tone_record(5.03e-3, -10.0, stop=150e-9)], [5.03e-3])
+        self.assertEqual((code, figures), (1, {}))
+        code, figures = self.iq(iq_record(0.0, 90.0, names=("bb_i", "bb_q"), stop=40e-9),
+                                chain_record(50e6, 2e-3, 24.0, 24.0, stop=60e-9))
+        self.assertEqual((code, figures), (1, {}))
 
     def test_chain_iip3_mismatched_levels_fail(self):
         print("iip3: two chain records for one level, or a missing chain record, fail")
