@@ -38,7 +38,7 @@ ben_bias en_bias_drv 0 v = max(v(seq_en_bias), v(force)*v(vdd))
 ben_rf en_rf_drv 0 v = max(v(seq_en_rf), v(force)*v(vdd))
 .nodeset v(xdut.xbias.gn)=0.8 v(xdut.xbias.gp)=0.6
 
-.save @m.xdut.xbbin.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbbip.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbbqn.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbbqp.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xm25a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm25b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm25c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm25d.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm25e.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm26.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm27.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm28.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm29.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm5a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm5b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm5c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm5d.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm5e.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6d.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6e.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7d.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7e.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmixer.xmfn.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xmixer.xmfp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xmixer.xmgn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmixer.xmgp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmixer.xmtp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmixer.xmtn.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbbin.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbbip.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbbqn.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbbqp.xmcs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xm40a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm40b.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm40c.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm40d.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm40e.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm42.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm43.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm44.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm45.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbias.xm5a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm5b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm5c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm5d.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm5e.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6d.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm6e.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7d.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xm7e.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmixer.xmfn.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xmixer.xmfp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xmixer.xmgn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmixer.xmgp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmixer.xmtp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmixer.xmtn.msky130_fd_pr__nfet_01v8[id]
 .save i(v.xdut.xlna.vllp) i(v.xdut.xlna.vlln) i(v.xdut.xlna.vcore) i(vbias) i(vlna) i(vmix) i(vbb) v(ready) v(xdut.lnap) v(xdut.lnan) v(xdut.mixip) v(xdut.mixin) v(xdut.mixqp) v(xdut.mixqn) v(bbip) v(bbin) v(bbqp) v(bbqn)
 
 .control
@@ -57,11 +57,11 @@ let iref = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
 let ref_lna = @m.xdut.xbias.xm5a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm5b.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm5c.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm5d.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm5e.msky130_fd_pr__pfet_01v8[id]
 let ref_tail = @m.xdut.xbias.xm6a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm6b.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm6c.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm6d.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm6e.msky130_fd_pr__pfet_01v8[id]
 let ref_mix = @m.xdut.xbias.xm7a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm7b.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm7c.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm7d.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xm7e.msky130_fd_pr__pfet_01v8[id]
-let ref_fold = @m.xdut.xbias.xm25a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbias.xm25b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbias.xm25c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbias.xm25d.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbias.xm25e.msky130_fd_pr__nfet_01v8_lvt[id]
-let ref_bb1 = @m.xdut.xbias.xm26.msky130_fd_pr__nfet_01v8_lvt[id]
-let ref_bb2 = @m.xdut.xbias.xm27.msky130_fd_pr__nfet_01v8_lvt[id]
-let ref_bb3 = @m.xdut.xbias.xm28.msky130_fd_pr__nfet_01v8_lvt[id]
-let ref_bb4 = @m.xdut.xbias.xm29.msky130_fd_pr__nfet_01v8_lvt[id]
+let ref_fold = @m.xdut.xbias.xm40a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbias.xm40b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbias.xm40c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbias.xm40d.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbias.xm40e.msky130_fd_pr__nfet_01v8_lvt[id]
+let ref_bb1 = @m.xdut.xbias.xm42.msky130_fd_pr__nfet_01v8_lvt[id]
+let ref_bb2 = @m.xdut.xbias.xm43.msky130_fd_pr__nfet_01v8_lvt[id]
+let ref_bb3 = @m.xdut.xbias.xm44.msky130_fd_pr__nfet_01v8_lvt[id]
+let ref_bb4 = @m.xdut.xbias.xm45.msky130_fd_pr__nfet_01v8_lvt[id]
 * each LNA half from outside the core: its load inductor and half of both Rl
 let lna_p = i(v.xdut.xlna.vllp) + i(v.xdut.xlna.vcore)/2
 let lna_n = i(v.xdut.xlna.vlln) + i(v.xdut.xlna.vcore)/2

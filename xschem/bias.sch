@@ -109,187 +109,188 @@ C {devices/lab_pin.sym} -20 1170 0 0 {name=l57 lab=gp}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l58 lab=ilna}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l59 lab=vdd}
 T {unit of M5} -20 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1170 0 0 {name=M6A L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1170 0 0 {name=M6A L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1140 0 1 {name=l60 lab=vdd}
-C {devices/lab_pin.sym} 580 1170 0 0 {name=l61 lab=gp}
+C {devices/lab_pin.sym} 580 1170 0 0 {name=l61 lab=gf}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l62 lab=itail}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l63 lab=vdd}
-T {2.5 x M3, 100 uA into the tail replica} 580 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1170 0 0 {name=M6B L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {five units of the flat diode M46, 100 uA into the tail replica} 580 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1170 0 0 {name=M6B L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1140 0 1 {name=l64 lab=vdd}
-C {devices/lab_pin.sym} 1180 1170 0 0 {name=l65 lab=gp}
+C {devices/lab_pin.sym} 1180 1170 0 0 {name=l65 lab=gf}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l66 lab=itail}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l67 lab=vdd}
 T {unit of M6} 1180 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1170 0 0 {name=M6C L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1170 0 0 {name=M6C L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1140 0 1 {name=l68 lab=vdd}
-C {devices/lab_pin.sym} 1780 1170 0 0 {name=l69 lab=gp}
+C {devices/lab_pin.sym} 1780 1170 0 0 {name=l69 lab=gf}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l70 lab=itail}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l71 lab=vdd}
 T {unit of M6} 1780 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1390 0 0 {name=M6D L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1390 0 0 {name=M6D L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1360 0 1 {name=l72 lab=vdd}
-C {devices/lab_pin.sym} -20 1390 0 0 {name=l73 lab=gp}
+C {devices/lab_pin.sym} -20 1390 0 0 {name=l73 lab=gf}
 C {devices/lab_pin.sym} 20 1420 0 1 {name=l74 lab=itail}
 C {devices/lab_pin.sym} 20 1390 0 1 {name=l75 lab=vdd}
 T {unit of M6} -20 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1390 0 0 {name=M6E L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1390 0 0 {name=M6E L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1360 0 1 {name=l76 lab=vdd}
-C {devices/lab_pin.sym} 580 1390 0 0 {name=l77 lab=gp}
+C {devices/lab_pin.sym} 580 1390 0 0 {name=l77 lab=gf}
 C {devices/lab_pin.sym} 620 1420 0 1 {name=l78 lab=itail}
 C {devices/lab_pin.sym} 620 1390 0 1 {name=l79 lab=vdd}
 T {unit of M6} 580 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1390 0 0 {name=M7A L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1390 0 0 {name=M7A L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1360 0 1 {name=l80 lab=vdd}
-C {devices/lab_pin.sym} 1180 1390 0 0 {name=l81 lab=gp}
+C {devices/lab_pin.sym} 1180 1390 0 0 {name=l81 lab=gf}
 C {devices/lab_pin.sym} 1220 1420 0 1 {name=l82 lab=imix}
 C {devices/lab_pin.sym} 1220 1390 0 1 {name=l83 lab=vdd}
-T {unit of M7, five make 100 uA into the mixer gate bias} 1180 1305 0 0 0.2 0.2 {}
-T {Sinking outputs} -40 1790 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1950 0 0 {name=M21A L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1920 0 1 {name=l84 lab=vdd}
-C {devices/lab_pin.sym} -20 1950 0 0 {name=l85 lab=gp}
-C {devices/lab_pin.sym} 20 1980 0 1 {name=l86 lab=gs}
-C {devices/lab_pin.sym} 20 1950 0 1 {name=l87 lab=vdd}
-T {copy of M3 at the same Vds, so the sinks follow iref} -20 1865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1950 0 0 {name=M21B L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1920 0 1 {name=l88 lab=vdd}
-C {devices/lab_pin.sym} 580 1950 0 0 {name=l89 lab=gp}
-C {devices/lab_pin.sym} 620 1980 0 1 {name=l90 lab=gs}
-C {devices/lab_pin.sym} 620 1950 0 1 {name=l91 lab=vdd}
-T {unit of M21} 580 1865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1950 0 0 {name=M22A L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1920 0 1 {name=l92 lab=sink_mid}
-C {devices/lab_pin.sym} 1180 1950 0 0 {name=l93 lab=gs}
-C {devices/lab_pin.sym} 1220 1980 0 1 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 1220 1950 0 1 {name=l95 lab=vss}
-T {sink reference, lower device} 1180 1865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1950 0 0 {name=M22B L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1920 0 1 {name=l96 lab=sink_mid}
-C {devices/lab_pin.sym} 1780 1950 0 0 {name=l97 lab=gs}
-C {devices/lab_pin.sym} 1820 1980 0 1 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 1820 1950 0 1 {name=l99 lab=vss}
-T {unit of M22} 1780 1865 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2170 0 0 {name=M24A L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 2140 0 1 {name=l100 lab=gs}
-C {devices/lab_pin.sym} -20 2170 0 0 {name=l101 lab=gs}
-C {devices/lab_pin.sym} 20 2200 0 1 {name=l102 lab=sink_mid}
-C {devices/lab_pin.sym} 20 2170 0 1 {name=l103 lab=vss}
-T {lvt upper device holds the lower Vds equal in reference and outputs} -20 2085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2170 0 0 {name=M24B L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 2140 0 1 {name=l104 lab=gs}
-C {devices/lab_pin.sym} 580 2170 0 0 {name=l105 lab=gs}
-C {devices/lab_pin.sym} 620 2200 0 1 {name=l106 lab=sink_mid}
-C {devices/lab_pin.sym} 620 2170 0 1 {name=l107 lab=vss}
-T {unit of M24} 580 2085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2170 0 0 {name=M8A L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2140 0 1 {name=l108 lab=ifold_mid}
-C {devices/lab_pin.sym} 1180 2170 0 0 {name=l109 lab=gs}
-C {devices/lab_pin.sym} 1220 2200 0 1 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 1220 2170 0 1 {name=l111 lab=vss}
-T {5 x M22A, 100 uA from the folding-source replica} 1180 2085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2170 0 0 {name=M8B L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2140 0 1 {name=l112 lab=ifold_mid}
-C {devices/lab_pin.sym} 1780 2170 0 0 {name=l113 lab=gs}
-C {devices/lab_pin.sym} 1820 2200 0 1 {name=l114 lab=vss}
-C {devices/lab_pin.sym} 1820 2170 0 1 {name=l115 lab=vss}
-T {unit of M8} 1780 2085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2390 0 0 {name=M8C L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2360 0 1 {name=l116 lab=ifold_mid}
-C {devices/lab_pin.sym} -20 2390 0 0 {name=l117 lab=gs}
-C {devices/lab_pin.sym} 20 2420 0 1 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 20 2390 0 1 {name=l119 lab=vss}
-T {unit of M8} -20 2305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2390 0 0 {name=M8D L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2360 0 1 {name=l120 lab=ifold_mid}
-C {devices/lab_pin.sym} 580 2390 0 0 {name=l121 lab=gs}
-C {devices/lab_pin.sym} 620 2420 0 1 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 620 2390 0 1 {name=l123 lab=vss}
-T {unit of M8} 580 2305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2390 0 0 {name=M8E L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2360 0 1 {name=l124 lab=ifold_mid}
-C {devices/lab_pin.sym} 1180 2390 0 0 {name=l125 lab=gs}
-C {devices/lab_pin.sym} 1220 2420 0 1 {name=l126 lab=vss}
-C {devices/lab_pin.sym} 1220 2390 0 1 {name=l127 lab=vss}
-T {unit of M8} 1180 2305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2390 0 0 {name=M25A L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2360 0 1 {name=l128 lab=ifold}
-C {devices/lab_pin.sym} 1780 2390 0 0 {name=l129 lab=gs}
-C {devices/lab_pin.sym} 1820 2420 0 1 {name=l130 lab=ifold_mid}
-C {devices/lab_pin.sym} 1820 2390 0 1 {name=l131 lab=vss}
-T {5 x M24A} 1780 2305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2610 0 0 {name=M25B L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 2580 0 1 {name=l132 lab=ifold}
-C {devices/lab_pin.sym} -20 2610 0 0 {name=l133 lab=gs}
-C {devices/lab_pin.sym} 20 2640 0 1 {name=l134 lab=ifold_mid}
-C {devices/lab_pin.sym} 20 2610 0 1 {name=l135 lab=vss}
-T {unit of M25} -20 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2610 0 0 {name=M25C L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 2580 0 1 {name=l136 lab=ifold}
-C {devices/lab_pin.sym} 580 2610 0 0 {name=l137 lab=gs}
-C {devices/lab_pin.sym} 620 2640 0 1 {name=l138 lab=ifold_mid}
-C {devices/lab_pin.sym} 620 2610 0 1 {name=l139 lab=vss}
-T {unit of M25} 580 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2610 0 0 {name=M25D L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2580 0 1 {name=l140 lab=ifold}
-C {devices/lab_pin.sym} 1180 2610 0 0 {name=l141 lab=gs}
-C {devices/lab_pin.sym} 1220 2640 0 1 {name=l142 lab=ifold_mid}
-C {devices/lab_pin.sym} 1220 2610 0 1 {name=l143 lab=vss}
-T {unit of M25} 1180 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2610 0 0 {name=M25E L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2580 0 1 {name=l144 lab=ifold}
-C {devices/lab_pin.sym} 1780 2610 0 0 {name=l145 lab=gs}
-C {devices/lab_pin.sym} 1820 2640 0 1 {name=l146 lab=ifold_mid}
-C {devices/lab_pin.sym} 1820 2610 0 1 {name=l147 lab=vss}
-T {unit of M25} 1780 2525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2830 0 0 {name=M9 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2800 0 1 {name=l148 lab=ibb1_mid}
-C {devices/lab_pin.sym} -20 2830 0 0 {name=l149 lab=gs}
-C {devices/lab_pin.sym} 20 2860 0 1 {name=l150 lab=vss}
-C {devices/lab_pin.sym} 20 2830 0 1 {name=l151 lab=vss}
-T {1 x M22A, 20 uA} -20 2745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2830 0 0 {name=M26 L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 2800 0 1 {name=l152 lab=ibb1}
-C {devices/lab_pin.sym} 580 2830 0 0 {name=l153 lab=gs}
-C {devices/lab_pin.sym} 620 2860 0 1 {name=l154 lab=ibb1_mid}
-C {devices/lab_pin.sym} 620 2830 0 1 {name=l155 lab=vss}
-T {1 x M24A} 580 2745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2830 0 0 {name=M10 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2800 0 1 {name=l156 lab=ibb2_mid}
-C {devices/lab_pin.sym} 1180 2830 0 0 {name=l157 lab=gs}
-C {devices/lab_pin.sym} 1220 2860 0 1 {name=l158 lab=vss}
-C {devices/lab_pin.sym} 1220 2830 0 1 {name=l159 lab=vss}
-T {1 x M22A, 20 uA} 1180 2745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2830 0 0 {name=M27 L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2800 0 1 {name=l160 lab=ibb2}
-C {devices/lab_pin.sym} 1780 2830 0 0 {name=l161 lab=gs}
-C {devices/lab_pin.sym} 1820 2860 0 1 {name=l162 lab=ibb2_mid}
-C {devices/lab_pin.sym} 1820 2830 0 1 {name=l163 lab=vss}
-T {1 x M24A} 1780 2745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3050 0 0 {name=M11 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3020 0 1 {name=l164 lab=ibb3_mid}
-C {devices/lab_pin.sym} -20 3050 0 0 {name=l165 lab=gs}
-C {devices/lab_pin.sym} 20 3080 0 1 {name=l166 lab=vss}
-C {devices/lab_pin.sym} 20 3050 0 1 {name=l167 lab=vss}
-T {1 x M22A, 20 uA} -20 2965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 3050 0 0 {name=M28 L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 3020 0 1 {name=l168 lab=ibb3}
-C {devices/lab_pin.sym} 580 3050 0 0 {name=l169 lab=gs}
-C {devices/lab_pin.sym} 620 3080 0 1 {name=l170 lab=ibb3_mid}
-C {devices/lab_pin.sym} 620 3050 0 1 {name=l171 lab=vss}
-T {1 x M24A} 580 2965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3050 0 0 {name=M12 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3020 0 1 {name=l172 lab=ibb4_mid}
-C {devices/lab_pin.sym} 1180 3050 0 0 {name=l173 lab=gs}
-C {devices/lab_pin.sym} 1220 3080 0 1 {name=l174 lab=vss}
-C {devices/lab_pin.sym} 1220 3050 0 1 {name=l175 lab=vss}
-T {1 x M22A, 20 uA} 1180 2965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 3050 0 0 {name=M29 L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3020 0 1 {name=l176 lab=ibb4}
-C {devices/lab_pin.sym} 1780 3050 0 0 {name=l177 lab=gs}
-C {devices/lab_pin.sym} 1820 3080 0 1 {name=l178 lab=ibb4_mid}
-C {devices/lab_pin.sym} 1820 3050 0 1 {name=l179 lab=vss}
-T {1 x M24A} 1780 2965 0 0 0.2 0.2 {}
+T {five units of M46 make 100 uA into the mixer gate line, W = 20 for Vds under it} 1180 1305 0 0 0.2 0.2 {}
+T {Flat outputs} -40 1790 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1950 0 0 {name=M47 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1920 0 1 {name=lf1 lab=vdd}
+C {devices/lab_pin.sym} -20 1950 0 0 {name=lf2 lab=gp}
+C {devices/lab_pin.sym} 20 1980 0 1 {name=lf3 lab=gv}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=lf4 lab=vdd}
+T {copy of M3, 20 uA into the Vth reference} -20 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1950 0 0 {name=M48 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1920 0 1 {name=lf5 lab=gv}
+C {devices/lab_pin.sym} 580 1950 0 0 {name=lf6 lab=gv}
+C {devices/lab_pin.sym} 620 1980 0 1 {name=lf7 lab=vss}
+C {devices/lab_pin.sym} 620 1950 0 1 {name=lf8 lab=vss}
+T {Vth reference: standard-Vt diode} 580 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1950 0 0 {name=M41A L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1920 0 1 {name=lf9 lab=gf}
+C {devices/lab_pin.sym} 1180 1950 0 0 {name=lf10 lab=gv}
+C {devices/lab_pin.sym} 1220 1980 0 1 {name=lf11 lab=src_41a}
+C {devices/lab_pin.sym} 1220 1950 0 1 {name=lf12 lab=vss}
+T {pulls the flat diode, lvt at gv less the drop on R41A} 1180 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 1950 0 0 {name=R41A W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1920 0 1 {name=lf13 lab=src_41a}
+C {devices/lab_pin.sym} 1800 1980 0 1 {name=lf14 lab=vss}
+C {devices/lab_pin.sym} 1780 1950 0 0 {name=lf15 lab=vss}
+T {Vth(M48) - Vth(M41) across 5.4 kohm} 1780 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1950 0 0 {name=M41B L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1920 0 1 {name=lf16 lab=gf}
+C {devices/lab_pin.sym} 2380 1950 0 0 {name=lf17 lab=gv}
+C {devices/lab_pin.sym} 2420 1980 0 1 {name=lf18 lab=src_41b}
+C {devices/lab_pin.sym} 2420 1950 0 1 {name=lf19 lab=vss}
+T {unit of M41} 2380 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 1950 0 0 {name=R41B W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3000 1920 0 1 {name=lf20 lab=src_41b}
+C {devices/lab_pin.sym} 3000 1980 0 1 {name=lf21 lab=vss}
+C {devices/lab_pin.sym} 2980 1950 0 0 {name=lf22 lab=vss}
+T {unit resistor of M41B} 2980 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2170 0 0 {name=M40A L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2140 0 1 {name=lf23 lab=ifold}
+C {devices/lab_pin.sym} -20 2170 0 0 {name=lf24 lab=gv}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=lf25 lab=src_40a}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=lf26 lab=vss}
+T {five flat units, 100 uA from the folding-source replica} -20 2085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 2170 0 0 {name=R40A W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 2140 0 1 {name=lf27 lab=src_40a}
+C {devices/lab_pin.sym} 600 2200 0 1 {name=lf28 lab=vss}
+C {devices/lab_pin.sym} 580 2170 0 0 {name=lf29 lab=vss}
+T {unit resistor of M40A} 580 2085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2170 0 0 {name=M40B L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2140 0 1 {name=lf30 lab=ifold}
+C {devices/lab_pin.sym} 1180 2170 0 0 {name=lf31 lab=gv}
+C {devices/lab_pin.sym} 1220 2200 0 1 {name=lf32 lab=src_40b}
+C {devices/lab_pin.sym} 1220 2170 0 1 {name=lf33 lab=vss}
+T {unit of M40} 1180 2085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 2170 0 0 {name=R40B W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2140 0 1 {name=lf34 lab=src_40b}
+C {devices/lab_pin.sym} 1800 2200 0 1 {name=lf35 lab=vss}
+C {devices/lab_pin.sym} 1780 2170 0 0 {name=lf36 lab=vss}
+T {unit resistor of M40B} 1780 2085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2170 0 0 {name=M40C L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2140 0 1 {name=lf37 lab=ifold}
+C {devices/lab_pin.sym} 2380 2170 0 0 {name=lf38 lab=gv}
+C {devices/lab_pin.sym} 2420 2200 0 1 {name=lf39 lab=src_40c}
+C {devices/lab_pin.sym} 2420 2170 0 1 {name=lf40 lab=vss}
+T {unit of M40} 2380 2085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 2170 0 0 {name=R40C W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3000 2140 0 1 {name=lf41 lab=src_40c}
+C {devices/lab_pin.sym} 3000 2200 0 1 {name=lf42 lab=vss}
+C {devices/lab_pin.sym} 2980 2170 0 0 {name=lf43 lab=vss}
+T {unit resistor of M40C} 2980 2085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2390 0 0 {name=M40D L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2360 0 1 {name=lf44 lab=ifold}
+C {devices/lab_pin.sym} -20 2390 0 0 {name=lf45 lab=gv}
+C {devices/lab_pin.sym} 20 2420 0 1 {name=lf46 lab=src_40d}
+C {devices/lab_pin.sym} 20 2390 0 1 {name=lf47 lab=vss}
+T {unit of M40} -20 2305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 2390 0 0 {name=R40D W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 2360 0 1 {name=lf48 lab=src_40d}
+C {devices/lab_pin.sym} 600 2420 0 1 {name=lf49 lab=vss}
+C {devices/lab_pin.sym} 580 2390 0 0 {name=lf50 lab=vss}
+T {unit resistor of M40D} 580 2305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2390 0 0 {name=M40E L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2360 0 1 {name=lf51 lab=ifold}
+C {devices/lab_pin.sym} 1180 2390 0 0 {name=lf52 lab=gv}
+C {devices/lab_pin.sym} 1220 2420 0 1 {name=lf53 lab=src_40e}
+C {devices/lab_pin.sym} 1220 2390 0 1 {name=lf54 lab=vss}
+T {unit of M40} 1180 2305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 2390 0 0 {name=R40E W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2360 0 1 {name=lf55 lab=src_40e}
+C {devices/lab_pin.sym} 1800 2420 0 1 {name=lf56 lab=vss}
+C {devices/lab_pin.sym} 1780 2390 0 0 {name=lf57 lab=vss}
+T {unit resistor of M40E} 1780 2305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2390 0 0 {name=M42 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2360 0 1 {name=lf58 lab=ibb1}
+C {devices/lab_pin.sym} 2380 2390 0 0 {name=lf59 lab=gv}
+C {devices/lab_pin.sym} 2420 2420 0 1 {name=lf60 lab=src_42}
+C {devices/lab_pin.sym} 2420 2390 0 1 {name=lf61 lab=vss}
+T {flat unit, 20 uA} 2380 2305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 2390 0 0 {name=R42 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3000 2360 0 1 {name=lf62 lab=src_42}
+C {devices/lab_pin.sym} 3000 2420 0 1 {name=lf63 lab=vss}
+C {devices/lab_pin.sym} 2980 2390 0 0 {name=lf64 lab=vss}
+T {unit resistor of M42} 2980 2305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2610 0 0 {name=M43 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2580 0 1 {name=lf65 lab=ibb2}
+C {devices/lab_pin.sym} -20 2610 0 0 {name=lf66 lab=gv}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=lf67 lab=src_43}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=lf68 lab=vss}
+T {flat unit, 20 uA} -20 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 2610 0 0 {name=R43 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 2580 0 1 {name=lf69 lab=src_43}
+C {devices/lab_pin.sym} 600 2640 0 1 {name=lf70 lab=vss}
+C {devices/lab_pin.sym} 580 2610 0 0 {name=lf71 lab=vss}
+T {unit resistor of M43} 580 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2610 0 0 {name=M44 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2580 0 1 {name=lf72 lab=ibb3}
+C {devices/lab_pin.sym} 1180 2610 0 0 {name=lf73 lab=gv}
+C {devices/lab_pin.sym} 1220 2640 0 1 {name=lf74 lab=src_44}
+C {devices/lab_pin.sym} 1220 2610 0 1 {name=lf75 lab=vss}
+T {flat unit, 20 uA} 1180 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 2610 0 0 {name=R44 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2580 0 1 {name=lf76 lab=src_44}
+C {devices/lab_pin.sym} 1800 2640 0 1 {name=lf77 lab=vss}
+C {devices/lab_pin.sym} 1780 2610 0 0 {name=lf78 lab=vss}
+T {unit resistor of M44} 1780 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2610 0 0 {name=M45 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2580 0 1 {name=lf79 lab=ibb4}
+C {devices/lab_pin.sym} 2380 2610 0 0 {name=lf80 lab=gv}
+C {devices/lab_pin.sym} 2420 2640 0 1 {name=lf81 lab=src_45}
+C {devices/lab_pin.sym} 2420 2610 0 1 {name=lf82 lab=vss}
+T {flat unit, 20 uA} 2380 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 2610 0 0 {name=R45 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3000 2580 0 1 {name=lf83 lab=src_45}
+C {devices/lab_pin.sym} 3000 2640 0 1 {name=lf84 lab=vss}
+C {devices/lab_pin.sym} 2980 2610 0 0 {name=lf85 lab=vss}
+T {unit resistor of M45} 2980 2525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2830 0 0 {name=M46A L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=lf86 lab=vdd}
+C {devices/lab_pin.sym} -20 2830 0 0 {name=lf87 lab=gf}
+C {devices/lab_pin.sym} 20 2860 0 1 {name=lf88 lab=gf}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=lf89 lab=vdd}
+T {flat diode, 20 uA a unit, wide for low Vdsat} -20 2745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2830 0 0 {name=M46B L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2800 0 1 {name=lf90 lab=vdd}
+C {devices/lab_pin.sym} 580 2830 0 0 {name=lf91 lab=gf}
+C {devices/lab_pin.sym} 620 2860 0 1 {name=lf92 lab=gf}
+C {devices/lab_pin.sym} 620 2830 0 1 {name=lf93 lab=vdd}
+T {unit of M46} 580 2745 0 0 0.2 0.2 {}
 T {Power-down} -40 3440 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=M13 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3570 0 1 {name=l180 lab=vdd}
@@ -316,11 +317,17 @@ C {devices/lab_pin.sym} 1820 3630 0 1 {name=l194 lab=vss}
 C {devices/lab_pin.sym} 1820 3600 0 1 {name=l195 lab=vss}
 T {clamps gn to vss} 1780 3515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3820 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3790 0 1 {name=l196 lab=gs}
+C {devices/lab_pin.sym} 20 3790 0 1 {name=l196 lab=gv}
 C {devices/lab_pin.sym} -20 3820 0 0 {name=l197 lab=enb}
 C {devices/lab_pin.sym} 20 3850 0 1 {name=l198 lab=vss}
 C {devices/lab_pin.sym} 20 3820 0 1 {name=l199 lab=vss}
-T {clamps gs to vss} -20 3735 0 0 0.2 0.2 {}
+T {clamps gv to vss, so every flat unit is off} -20 3735 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3820 0 0 {name=M49 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3790 0 1 {name=lf94 lab=vdd}
+C {devices/lab_pin.sym} 580 3820 0 0 {name=lf95 lab=en}
+C {devices/lab_pin.sym} 620 3850 0 1 {name=lf96 lab=gf}
+C {devices/lab_pin.sym} 620 3820 0 1 {name=lf97 lab=vdd}
+T {clamps gf to vdd} 580 3735 0 0 0.2 0.2 {}
 T {Start-up} -40 3990 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 4150 0 0 {name=M17 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 4120 0 1 {name=l200 lab=vdd}
@@ -395,27 +402,27 @@ C {devices/capa.sym} 0 5190 0 0 {name=C9 m=1 value=20f}
 C {devices/lab_pin.sym} 0 5160 0 1 {name=l240 lab=en}
 C {devices/lab_pin.sym} 0 5220 0 1 {name=l241 lab=vss}
 T {wire load estimate} -20 5105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1390 0 0 {name=M7B L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1390 0 0 {name=M7B L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1360 0 1 {name=l7bd lab=vdd}
-C {devices/lab_pin.sym} 1780 1390 0 0 {name=l7bg lab=gp}
+C {devices/lab_pin.sym} 1780 1390 0 0 {name=l7bg lab=gf}
 C {devices/lab_pin.sym} 1820 1420 0 1 {name=l7bo lab=imix}
 C {devices/lab_pin.sym} 1820 1390 0 1 {name=l7bb lab=vdd}
 T {unit of M7} 1780 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1390 0 0 {name=M7C L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1390 0 0 {name=M7C L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1360 0 1 {name=l7cd lab=vdd}
-C {devices/lab_pin.sym} 2380 1390 0 0 {name=l7cg lab=gp}
+C {devices/lab_pin.sym} 2380 1390 0 0 {name=l7cg lab=gf}
 C {devices/lab_pin.sym} 2420 1420 0 1 {name=l7co lab=imix}
 C {devices/lab_pin.sym} 2420 1390 0 1 {name=l7cb lab=vdd}
 T {unit of M7} 2380 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1390 0 0 {name=M7D L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1390 0 0 {name=M7D L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1360 0 1 {name=l7dd lab=vdd}
-C {devices/lab_pin.sym} 2980 1390 0 0 {name=l7dg lab=gp}
+C {devices/lab_pin.sym} 2980 1390 0 0 {name=l7dg lab=gf}
 C {devices/lab_pin.sym} 3020 1420 0 1 {name=l7do lab=imix}
 C {devices/lab_pin.sym} 3020 1390 0 1 {name=l7db lab=vdd}
 T {unit of M7} 2980 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1390 0 0 {name=M7E L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1390 0 0 {name=M7E L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1360 0 1 {name=l7ed lab=vdd}
-C {devices/lab_pin.sym} 3580 1390 0 0 {name=l7eg lab=gp}
+C {devices/lab_pin.sym} 3580 1390 0 0 {name=l7eg lab=gf}
 C {devices/lab_pin.sym} 3620 1420 0 1 {name=l7eo lab=imix}
 C {devices/lab_pin.sym} 3620 1390 0 1 {name=l7eb lab=vdd}
 T {unit of M7} 3580 1305 0 0 0.2 0.2 {}
