@@ -64,11 +64,11 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l20n lab=itail}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l21n lab=vss}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l22n lab=vss}
 T {2 mA, 20 units of Mrt, one tail half for each side} 170 475 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=Rdeg W=4 L=2.17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=Rdeg W=4 L=5.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 670 0 1 {name=ldg1 lab=sp}
 C {devices/lab_pin.sym} 0 730 0 1 {name=ldg2 lab=sn}
 C {devices/lab_pin.sym} -20 700 0 0 {name=ldg3 lab=vss}
-T {280 ohm degeneration between the tail halves, no DC across it, gm R / 2 near 3.9} 170 675 0 0 0.16 0.16 {}
+T {560 ohm degeneration between the tail halves, no DC across it, gm R / 2 near 7} 170 675 0 0 0.16 0.16 {}
 T {Folding sources and quads} 840 -1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -900 0 0 {name=Mfp L=0.15 W=3 nf=2 mult=57 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -930 0 1 {name=l23 lab=vdd}
@@ -170,48 +170,48 @@ C {devices/lab_pin.sym} 1800 530 0 1 {name=l81 lab=lo_qn}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l82 lab=vss}
 T {5 kohm, 10 ns with the coupling cap} 1970 475 0 0 0.16 0.16 {}
 T {Baseband loads} 2640 -1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 -900 0 0 {name=Rm1 W=3 L=9.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2700 -900 0 0 {name=Rm1 W=3 L=11.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 -930 0 1 {name=l83 lab=bbip}
 C {devices/lab_pin.sym} 2700 -870 0 1 {name=l84 lab=vss}
 C {devices/lab_pin.sym} 2680 -900 0 0 {name=l85 lab=vss}
-T {1.15 kohm, 0.47 V at 0.41 mA, 3 um for head matching} 2870 -925 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -700 0 0 {name=Cm1 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
+T {1.4 kohm, 0.57 V at 0.41 mA, 3 um for head matching} 2870 -925 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -700 0 0 {name=Cm1 model=cap_mim_m3_1 W=9.1 L=9.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -730 0 1 {name=l86 lab=bbip}
 C {devices/lab_pin.sym} 2700 -670 0 1 {name=l87 lab=vss}
-T {0.22 pF, pole near 480 MHz with the buffer and switches} 2870 -725 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 -500 0 0 {name=Rm2 W=3 L=9.4 model=res_high_po spiceprefix=X mult=1}
+T {0.18 pF, pole near 480 MHz with the buffer and switches} 2870 -725 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 -500 0 0 {name=Rm2 W=3 L=11.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 -530 0 1 {name=l88 lab=bbin}
 C {devices/lab_pin.sym} 2700 -470 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 2680 -500 0 0 {name=l90 lab=vss}
-T {1.15 kohm, 0.47 V at 0.41 mA, 3 um for head matching} 2870 -525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -300 0 0 {name=Cm2 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
+T {1.4 kohm, 0.57 V at 0.41 mA, 3 um for head matching} 2870 -525 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -300 0 0 {name=Cm2 model=cap_mim_m3_1 W=9.1 L=9.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -330 0 1 {name=l91 lab=bbin}
 C {devices/lab_pin.sym} 2700 -270 0 1 {name=l92 lab=vss}
-T {0.22 pF, pole near 480 MHz with the buffer and switches} 2870 -325 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 -100 0 0 {name=Rm3 W=3 L=9.4 model=res_high_po spiceprefix=X mult=1}
+T {0.18 pF, pole near 480 MHz with the buffer and switches} 2870 -325 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 -100 0 0 {name=Rm3 W=3 L=11.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 -130 0 1 {name=l93 lab=bbqp}
 C {devices/lab_pin.sym} 2700 -70 0 1 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 2680 -100 0 0 {name=l95 lab=vss}
-T {1.15 kohm, 0.47 V at 0.41 mA, 3 um for head matching} 2870 -125 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 100 0 0 {name=Cm3 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
+T {1.4 kohm, 0.57 V at 0.41 mA, 3 um for head matching} 2870 -125 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 100 0 0 {name=Cm3 model=cap_mim_m3_1 W=9.1 L=9.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 70 0 1 {name=l96 lab=bbqp}
 C {devices/lab_pin.sym} 2700 130 0 1 {name=l97 lab=vss}
-T {0.22 pF, pole near 480 MHz with the buffer and switches} 2870 75 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 2700 300 0 0 {name=Rm4 W=3 L=9.4 model=res_high_po spiceprefix=X mult=1}
+T {0.18 pF, pole near 480 MHz with the buffer and switches} 2870 75 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 300 0 0 {name=Rm4 W=3 L=11.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 270 0 1 {name=l98 lab=bbqn}
 C {devices/lab_pin.sym} 2700 330 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2680 300 0 0 {name=l100 lab=vss}
-T {1.15 kohm, 0.47 V at 0.41 mA, 3 um for head matching} 2870 275 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 500 0 0 {name=Cm4 model=cap_mim_m3_1 W=10.1 L=10.1 MF=1 spiceprefix=X}
+T {1.4 kohm, 0.57 V at 0.41 mA, 3 um for head matching} 2870 275 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 500 0 0 {name=Cm4 model=cap_mim_m3_1 W=9.1 L=9.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 470 0 1 {name=l101 lab=bbqn}
 C {devices/lab_pin.sym} 2700 530 0 1 {name=l102 lab=vss}
-T {0.22 pF, pole near 480 MHz with the buffer and switches} 2870 475 0 0 0.16 0.16 {}
+T {0.18 pF, pole near 480 MHz with the buffer and switches} 2870 475 0 0 0.16 0.16 {}
 T {F-node resonator} 2640 710 0 0 0.25 0.25 {}
-C {devices/ind.sym} 2700 780 0 0 {name=Lf value=8n m=1 footprint=1206 device=inductor}
+C {devices/ind.sym} 2700 780 0 0 {name=Lf value=5n m=1 footprint=1206 device=inductor}
 C {devices/lab_pin.sym} 2700 750 0 1 {name=l103 lab=fp}
 C {devices/lab_pin.sym} 2700 810 0 1 {name=l104 lab=fl1}
-T {lumped inductor model, 8 nH across F+ and F-, resonates the F nodes and the spiral estimate} 2870 755 0 0 0.16 0.16 {}
-C {devices/res.sym} 2700 980 0 0 {name=Rlf value=28.3 m=1 footprint=1206 device=resistor}
+T {lumped inductor model, 5 nH across F+ and F-, resonates the F nodes with the well and spiral estimates} 2870 755 0 0 0.16 0.16 {}
+C {devices/res.sym} 2700 980 0 0 {name=Rlf value=17.7 m=1 footprint=1206 device=resistor}
 C {devices/lab_pin.sym} 2700 950 0 1 {name=l105 lab=fl1}
 C {devices/lab_pin.sym} 2700 1010 0 1 {name=l106 lab=fl2}
 T {series loss of Lf, Q = 8 at 4.5 GHz} 2870 955 0 0 0.16 0.16 {}
@@ -250,13 +250,13 @@ C {devices/lab_pin.sym} 3580 -500 0 0 {name=l118 lab=ifold}
 C {devices/lab_pin.sym} 3620 -470 0 1 {name=l119 lab=fold_rep}
 C {devices/lab_pin.sym} 3620 -500 0 1 {name=l120 lab=vdd}
 T {two folding units, 100 uA} 3770 -525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=Mrs L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=Mrs L=0.18 W=144 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -330 0 1 {name=l121 lab=fold_rep}
 C {devices/lab_pin.sym} 3580 -300 0 0 {name=l122 lab=sw_bias}
 C {devices/lab_pin.sym} 3620 -270 0 1 {name=l123 lab=ifold}
 C {devices/lab_pin.sym} 3620 -300 0 1 {name=l124 lab=fold_rep}
-T {one switch at 100 uA, holds Mrf at the F-node Vds with the LO running} 3770 -325 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -100 0 0 {name=Mrs2 L=0.18 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {144 um at 100 uA sits at the F-node level with the LO running, so Mrf copies the folding sources} 3770 -325 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -100 0 0 {name=Mrs2 L=0.18 W=144 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -130 0 1 {name=l125 lab=gb_mid}
 C {devices/lab_pin.sym} 3580 -100 0 0 {name=l126 lab=sw_bias}
 C {devices/lab_pin.sym} 3620 -70 0 1 {name=l127 lab=vss}
@@ -322,11 +322,23 @@ T {Wire load estimates} 5340 30 0 0 0.3 0.3 {}
 C {devices/capa.sym} 5400 100 0 0 {name=Cwfp value=25f m=1 footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5400 70 0 1 {name=l162 lab=fp}
 C {devices/lab_pin.sym} 5400 130 0 1 {name=l163 lab=vss}
-T {estimate: F+ wire and switch n-well} 5570 75 0 0 0.16 0.16 {}
+T {estimate: F+ wire} 5570 75 0 0 0.16 0.16 {}
 C {devices/capa.sym} 6000 100 0 0 {name=Cwfn value=25f m=1 footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 6000 70 0 1 {name=l164 lab=fn}
 C {devices/lab_pin.sym} 6000 130 0 1 {name=l165 lab=vss}
-T {estimate: F- wire and switch n-well} 6170 75 0 0 0.16 0.16 {}
+T {estimate: F- wire} 6170 75 0 0 0.16 0.16 {}
+C {devices/capa.sym} 5400 1100 0 0 {name=Cnwp value=60f m=1 footprint=1206 device="well load"}
+C {devices/lab_pin.sym} 5400 1070 0 1 {name=lnw1 lab=fp}
+C {devices/lab_pin.sym} 5400 1130 0 1 {name=lnw2 lab=vss}
+T {estimate: n-wells of the four switches on F+, diode_ps2nw at 1.2 V} 5570 1075 0 0 0.16 0.16 {}
+C {devices/capa.sym} 6000 1100 0 0 {name=Cnwn value=60f m=1 footprint=1206 device="well load"}
+C {devices/lab_pin.sym} 6000 1070 0 1 {name=lnw3 lab=fn}
+C {devices/lab_pin.sym} 6000 1130 0 1 {name=lnw4 lab=vss}
+T {estimate: n-wells of the four switches on F-, diode_ps2nw at 1.2 V} 6170 1075 0 0 0.16 0.16 {}
+C {devices/capa.sym} 6000 1300 0 0 {name=Cbfs value=18f m=1 footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6000 1270 0 1 {name=lnw5 lab=fn}
+C {devices/lab_pin.sym} 6000 1330 0 1 {name=lnw6 lab=vss}
+T {estimate: bottom plate of Cfs, which lies on F-} 6170 1275 0 0 0.16 0.16 {}
 C {devices/capa.sym} 5400 300 0 0 {name=Cwip value=10f m=1 footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5400 270 0 1 {name=l166 lab=lo_ip}
 C {devices/lab_pin.sym} 5400 330 0 1 {name=l167 lab=vss}
