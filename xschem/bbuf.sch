@@ -16,12 +16,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=out}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=out}
 T {follower, well at source, gm near 4.5 mS for a 1 GHz pole into 0.5 pF} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=Mcs L=0.2 W=144 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=Mcs L=0.2 W=112 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 lab=gcs}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l8 lab=vdd}
-T {36 x replica for 0.6 mA, L 0.2 keeps Vdsat near 0.16 V} 40 -170 0 0 0.2 0.2 {}
+T {28 x replica for 0.55 mA, 0.37 mA at ss_cold for the ADC load, L 0.2 keeps Vdsat near 0.16 V} 40 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=Mr L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l9 lab=iref}
 C {devices/lab_pin.sym} 380 -160 0 0 {name=l10 lab=iref}
