@@ -186,10 +186,13 @@ def least_headroom(table, start, stop):
 
 
 def compression_fit(table, headroom):
-    """Third-order amplitude from the gain at each level: G = G0 (1 - A^2 / A_iip3^2)
+    """Third-order amplitude from the complex gain at each level: G = G0 (1 + s A^2), A_iip3^2 = |G0 / s|
 
-    The fit holds only while the mixer output stays inside its headroom, so a device of the
-    headroom record that leaves saturation at the top level fails it.
+    The gain turns in phase as well as falling in size, by up to 1.4 degrees at the top level at
+    the slow corners, and the product of a two-tone test holds both parts. A fit to the size alone
+    read the IIP3 up to 1.5 dB above the chain's two-tone figure. The fit holds only while the mixer
+    output stays inside its headroom, so a device of the headroom record that leaves saturation at
+    the top level fails it.
     """
     time = column(table, "time")
     levels, gains = [], []
@@ -198,25 +201,29 @@ def compression_fit(table, headroom):
         if time[-1] < end - 1e-12:
             raise MeasureError(f"compression record ends at {time[-1]:.3g} s, before {end:.3g} s")
         span = 1 / COMPRESSION_IF
-        port = abs(tone(time[inside], column(table, "rf")[inside], F_LO + COMPRESSION_IF,
-                        span * (F_LO + COMPRESSION_IF)))
-        if port == 0:
+        port = tone(time[inside], column(table, "rf")[inside], F_LO + COMPRESSION_IF, span * (F_LO + COMPRESSION_IF))
+        if abs(port) == 0:
             raise MeasureError("no RF at the port")
-        out = [abs(tone(time[inside], column(table, name)[inside], COMPRESSION_IF, 1)) for name in ("bbi", "bbq")]
-        levels.append(port)
-        gains.append(np.mean(out) / port)
-    slope, small = np.polyfit(np.square(levels), gains, 1)
-    if slope >= 0:
+
+        # Turn Q, which lags I by 90 degrees, onto I, and take the mean of the two channels
+        i_out, q_out = (tone(time[inside], column(table, name)[inside], COMPRESSION_IF, 1) for name in ("bbi", "bbq"))
+        levels.append(abs(port))
+        gains.append((i_out + 1j * q_out) / 2 / port)
+    gains = np.array(gains)
+    squares = np.square(levels)
+    small, slope = np.linalg.lstsq(np.column_stack([np.ones_like(squares), squares]), gains, rcond=None)[0]
+    if (slope / small).real >= 0:
         raise MeasureError("the chain does not compress, so a compressive third-order term does not fit")
-    iip3 = math.sqrt(-small / slope)
-    fitted = small * (1 - np.square(levels) / iip3 ** 2)
-    residual = float(np.max(np.abs(20 * np.log10(fitted / np.array(gains)))))
+    iip3 = math.sqrt(abs(small / slope))
+    fitted = small + slope * squares
+    residual = float(np.max(np.abs(20 * np.log10(np.abs(fitted / gains)))))
 
     # Check the top level's headroom
     margin, device = least_headroom(headroom, COMPRESSION_ENDS[-1] - 1 / COMPRESSION_IF, COMPRESSION_ENDS[-1])
     if margin < 0:
         raise MeasureError(f"{device} leaves saturation at the top compression level, Vds - Vdsat {margin:.3f} V")
-    return {"iip3_port_v": iip3, "compression_top_db": db(gains[-1] / small),
+    return {"iip3_port_v": iip3, "compression_top_db": db(abs(gains[-1] / small)),
+            "compression_top_deg": math.degrees(np.angle(gains[-1] / small)),
             "compression_fit_residual_db": residual, "compression_headroom_v": margin,
             "compression_headroom_device": device}
 
@@ -301,7 +308,7 @@ def cmd_params(args):
     for key in ("lna_gain_db", "port_gain", "lna_fit_residual_db", "compression_fit_residual_db"):
         print(f"  {key:30s} {params[key]:.4g}")
     print(f"  {'compression_headroom_device':30s} {params['compression_headroom_device']}")
-    return {"compression_top_db": params["compression_top_db"],
+    return {"compression_top_db": params["compression_top_db"], "compression_top_deg": params["compression_top_deg"],
             "compression_headroom_v": params["compression_headroom_v"],
             "iq_gain_sigma_db": params["iq_gain_sigma_db"], "iq_phase_sigma_deg": params["iq_phase_sigma_deg"],
             "iq_samples": len(samples)}
