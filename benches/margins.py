@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Least Vds - Vdsat of each device group over a transient at one corner"""
 
+import argparse
 import math
 import os
 import re
@@ -26,16 +27,30 @@ ON_CURRENT = 1e-6
 # Tones of the transient
 LO_HZ = 4492.8e6
 LO_PEAK = 0.25
-BLOCKER_HZ = 5192.8e6
+BLOCKER_HZ = (5192.8e6, 5792.8e6)
 BLOCKER_DBM = -30
 SOURCE_OHM = 100
 
 # The LO coupling (5 kohm, 2 pF) has settled to 0.7 % by 50 ns. The slowest tone
-# is the blocker's 700 MHz beat with the LO, over which the two meet at every phase.
+# is the blocker's beat with the LO (700 or 1300 MHz), over which the two meet at
+# every phase.
 SETTLE = 50e-9
-BEAT = 1 / (BLOCKER_HZ - LO_HZ)
-STOP = SETTLE + 2 * BEAT
 STEP_MAX = 5e-12
+
+# Groups whose negative margin is by design, with the reason
+INTENDED = {
+    ("mixer", "mdiv"): "enable switch of the switch-bias divider, in triode",
+}
+
+# Least margins that the report checks
+BOUNDS = {
+    ("bias", "m7"): 0.15,
+}
+
+
+def stop_time(blocker_hz):
+    """End of the transient: two periods of the blocker's beat with the LO after settling"""
+    return SETTLE + 2 / abs(blocker_hz - LO_HZ)
 
 
 def blocker_peak():
@@ -100,7 +115,26 @@ def vector(path, model, parameter):
     return f"@m.{path}.msky130_fd_pr__{model}[{parameter}]"
 
 
-def deck(corner, devices_found):
+def check_bounds(least, bounds=BOUNDS):
+    """(cell, group, margin, bound) for each bound; a group missing from the report raises ValueError"""
+    results = []
+    for key, bound in bounds.items():
+        if key not in least:
+            raise ValueError(f"no device of {key[0]} {key[1]} carries current, so its bound can't be checked")
+        results.append((*key, least[key][0], bound))
+    return results
+
+
+def note(key, margin):
+    """Word for the report beside a group's least margin"""
+    if margin >= 0:
+        return ""
+    if key in INTENDED:
+        return "intended: " + INTENDED[key]
+    return "out of saturation"
+
+
+def deck(corner, devices_found, blocker_hz):
     header = subprocess.run([os.path.join(ROOT, "benches", "header.sh"), corner], check=True,
                             capture_output=True, text=True).stdout
     lines = ["* umbrx margins", header]
@@ -112,8 +146,8 @@ def deck(corner, devices_found):
     # Blocker on the RF port, quadrature LO with Q leading I
     peak = blocker_peak()
     lines += ["vsupply vdd 0 {vdd}", "ven_bias en_bias_drv 0 {vdd}", "ven_rf en_rf_drv 0 {vdd}",
-              f"vsrcp srcp 0 sin(0 {peak:.6g} {BLOCKER_HZ:.6g} 0 0 0)",
-              f"vsrcn srcn 0 sin(0 {peak:.6g} {BLOCKER_HZ:.6g} 0 0 180)"]
+              f"vsrcp srcp 0 sin(0 {peak:.6g} {blocker_hz:.6g} 0 0 0)",
+              f"vsrcn srcn 0 sin(0 {peak:.6g} {blocker_hz:.6g} 0 0 180)"]
     for line, phase in (("loip", 90), ("loin", 270), ("loqp", 180), ("loqn", 0)):
         lines.append(f"v{line} {line}_src 0 sin(0 {LO_PEAK} {LO_HZ:.6g} 0 0 {phase})")
 
@@ -122,7 +156,7 @@ def deck(corner, devices_found):
         lines.append(".save " + " ".join(names[start:start + 8]))
 
     # Store only the window after settling
-    lines += [".control", "set num_threads=1", f"tran 2p {STOP:.6g} {SETTLE:.6g} {STEP_MAX:.6g}",
+    lines += [".control", "set num_threads=1", f"tran 2p {stop_time(blocker_hz):.6g} {SETTLE:.6g} {STEP_MAX:.6g}",
               "set wr_singlescale", "set wr_vecnames", "set width=100000"]
     for start in range(0, len(names), 24):
         lines.append(f"wrdata devices{start // 24}.txt " + " ".join(names[start:start + 24]))
@@ -157,19 +191,25 @@ def rows_from_tables(tables, devices_found):
 
 
 def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("--blocker", type=float, default=BLOCKER_HZ[0], help="blocker frequency in Hz")
+    args = parser.parse_args()
+    corner, blocker_hz = args.corner, args.blocker
+    stop = stop_time(blocker_hz)
     found = probes()
     files = math.ceil(len(found) * len(PARAMETERS) / 24)
-    print(f"margins at {corner}: {len(found)} devices, transient to {STOP * 1e9:.2f} ns")
+    print(f"margins at {corner}: {len(found)} devices, transient to {stop * 1e9:.2f} ns")
     print(f"  LO {LO_HZ / 1e6:.1f} MHz in quadrature, {LO_PEAK * 1e3:.0f} mV peak from 50 ohm on each line")
-    print(f"  blocker {BLOCKER_HZ / 1e6:.1f} MHz at {BLOCKER_DBM} dBm available from {SOURCE_OHM} ohm differential "
+    print(f"  blocker {blocker_hz / 1e6:.1f} MHz at {BLOCKER_DBM} dBm available from {SOURCE_OHM} ohm differential "
           f"({blocker_peak() * 1e3:.2f} mV peak on each half, opposite phase)")
-    print(f"  least over {SETTLE * 1e9:.1f} to {STOP * 1e9:.2f} ns, two periods of the {1e-6 / BEAT:.0f} MHz beat, "
-          f"at points where the device carries {ON_CURRENT * 1e6:.0f} uA or more")
+    print(f"  least over {SETTLE * 1e9:.1f} to {stop * 1e9:.2f} ns, two periods of the "
+          f"{abs(blocker_hz - LO_HZ) / 1e6:.0f} MHz beat, at points where the device carries "
+          f"{ON_CURRENT * 1e6:.0f} uA or more")
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "margins.spice")
         with open(path, "w") as handle:
-            handle.write(deck(corner, found))
+            handle.write(deck(corner, found, blocker_hz))
 
         # Bin multi-finger devices by their finger width, as sign-off runs do
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -193,7 +233,21 @@ def main():
     least = least_margins(time, rows)
     print(f"{'cell':10s} {'group':12s} {'least Vds-Vdsat (V)':>20s}  {'device':10s} {'time (ns)':>10s}")
     for (cell, group), (margin, instance, moment) in sorted(least.items(), key=lambda item: item[1][0]):
-        print(f"{cell:10s} {group:12s} {margin:20.3f}  {instance:10s} {moment * 1e9:10.3f}")
+        print(f"{cell:10s} {group:12s} {margin:20.3f}  {instance:10s} {moment * 1e9:10.3f}  "
+              f"{note((cell, group), margin)}".rstrip())
+
+    # Check the bounds, and fail when one is missed
+    try:
+        results = check_bounds(least)
+    except ValueError as error:
+        sys.exit(f"margins: {error}")
+    missed = False
+    for cell, group, margin, bound in results:
+        verdict = "met" if margin >= bound else "missed"
+        missed = missed or margin < bound
+        print(f"bound: {cell} {group} least {margin:.3f} V, at least {bound:.3f} V, {verdict}")
+    if missed:
+        sys.exit("margins: a bound was missed")
 
 
 if __name__ == "__main__":

@@ -150,15 +150,37 @@ class ReadTest(unittest.TestCase):
             margins.rows_from_tables([first, second], [])
 
 
+class BoundTest(unittest.TestCase):
+    def test_met_and_missed(self):
+        print("margins: the M7 bound of 0.15 V is met at 0.2 V and missed at 0.1 V, whatever else is listed")
+        for margin, met in ((0.2, True), (0.1, False)):
+            least = {("bias", "m7"): (margin, "xm7a", 0.0), ("bias", "m1"): (-0.3, "xm1", 0.0)}
+            (cell, group, found, bound), = margins.check_bounds(least)
+            self.assertEqual((cell, group, found, bound), ("bias", "m7", margin, 0.15))
+            self.assertEqual(found >= bound, met)
+
+    def test_missing_group_fails(self):
+        print("margins: a bound on a group that carries no current fails")
+        with self.assertRaises(ValueError):
+            margins.check_bounds({("bias", "m6"): (0.4, "xm6a", 0.0)})
+
+    def test_notes(self):
+        print("margins: an intended negative margin is named, any other is flagged, a positive one is not")
+        self.assertIn("intended", margins.note(("mixer", "mdiv"), -0.6))
+        self.assertEqual(margins.note(("mixer", "mt"), -0.01), "out of saturation")
+        self.assertEqual(margins.note(("mixer", "mdiv"), 0.1), "")
+
+
 class DeckTest(unittest.TestCase):
     def test_blocker_level(self):
         print("margins: -30 dBm available from 100 ohm is 14.14 mV peak on each half source")
         self.assertAlmostEqual(margins.blocker_peak(), 14.142e-3, delta=0.001e-3)
 
     def test_window(self):
-        print("margins: the window starts at 50 ns and spans a 700 MHz beat period or more")
+        print("margins: the window starts at 50 ns and spans two beat periods, 700 and 1300 MHz")
         self.assertGreaterEqual(margins.SETTLE, 50e-9)
-        self.assertGreaterEqual(margins.STOP - margins.SETTLE, 1 / 700e6)
+        self.assertAlmostEqual(margins.stop_time(5192.8e6) - margins.SETTLE, 2 / 700e6, delta=1e-15)
+        self.assertAlmostEqual(margins.stop_time(5792.8e6) - margins.SETTLE, 2 / 1300e6, delta=1e-15)
 
 
 if __name__ == "__main__":
