@@ -50,6 +50,50 @@ fnode: build
 	    --num switches --den gm --freq $$f --span 4e-9 --name fnode_split_db_$$f || exit 1; \
 	done
 
+.PHONY: margins-all fold lo-low slew
+
+# Least headroom at every corner under each blocker, with the bound on M7
+MARGIN_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+BLOCKERS := 5192.8e6 5792.8e6
+
+margins-all: netlists
+	@mkdir -p build/margins
+	@failed=0; \
+	for corner in $(MARGIN_CORNERS); do \
+	  for blocker in $(BLOCKERS); do \
+	    log=build/margins/$$corner.$$blocker.log; \
+	    $(PYTHON) benches/margins.py $$corner --blocker $$blocker > $$log 2>&1 || failed=1; \
+	    echo "$$corner, blocker $$blocker Hz:"; \
+	    grep -E "^bound|out of saturation|intended|^margins:" $$log | sed 's/^/  /'; \
+	  done; \
+	done; \
+	exit $$failed
+
+# Folding-source replica against the F nodes and the switch current, LO off and on
+fold: netlists
+	benches/run_block.sh $(CORNER) benches/fold_replica.spice
+	@grep -E "^(iref_ua|rep_f_off_mv|rep_f_on_mv|isw_off_ma|isw_on_ma|isw_change_pct) =" \
+	  build/blocks/fold_replica/$(CORNER)/run.log
+
+# Blocker and two-tone benches with the LO 20 % low (200 mV peak), every corner
+LO_LOW_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+lo-low: build
+	@mkdir -p build/lo_low
+	@for corner in $(LO_LOW_CORNERS); do \
+	  for bench in blocker chain_two_tone; do \
+	    log=build/lo_low/$$bench.$$corner.log; \
+	    signoff sim signoff/umbrx.toml $$bench --corner $$corner --samples 0 --at alo=0.2 \
+	      --out build/lo_low/$$bench.$$corner > $$log 2>&1 || { tail -5 $$log; exit 1; }; \
+	    grep -E "^$$bench " $$log; \
+	  done; \
+	done
+
+# Buffer rising edge into the ADC load at one corner
+slew: netlists
+	benches/run_block.sh $(CORNER) benches/buffer_slew.spice
+	@grep -E "^(ibuf_ma|step_slew_v_per_ns|follower_min_ua) =" build/blocks/buffer_slew/$(CORNER)/run.log
+
 # Mismatch away from tt, 30 fixed-seed samples each
 MISMATCH_RUNS := chain_if50:ss_hot chain_if50:ff_cold bias_startup:ss_cold bias_startup:ff_hot
 

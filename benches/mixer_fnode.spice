@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 itail 0 itail 100u
 ifold ifold 0 100u
-imix 0 imix 20u
+imix 0 imix 100u
 
 * RF from 2 x 50 ohm around the LNA output level
 vrfcm rfcm 0 1.75
