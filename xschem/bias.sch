@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 1220 190 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 1180 220 0 0 {name=l25 lab=gp}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l26 lab=gn}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l27 lab=vdd}
-T {feeds M1, drain at an nfet diode like ilna and itail} 1180 135 0 0 0.2 0.2 {}
+T {feeds M1, drain at an nfet diode like ilna} 1180 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 220 0 0 {name=M3B L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 190 0 1 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1780 220 0 0 {name=l29 lab=gp}
@@ -146,6 +146,9 @@ C {devices/lab_pin.sym} 1220 1420 0 1 {name=l82 lab=imix}
 C {devices/lab_pin.sym} 1220 1390 0 1 {name=l83 lab=vdd}
 T {five units of M46 make 100 uA into the mixer gate line, W = 20 for Vds under it} 1180 1305 0 0 0.2 0.2 {}
 T {Flat outputs} -40 1790 0 0 0.4 0.4 {}
+T {The flat units feed the mixer and the buffers. Their current spreads 0.74 to 1.44 times
+its tt value over the corners, against 0.66 to 1.66 times for iref, which stays with the
+LNA because its match and noise follow gm.} 3600 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1950 0 0 {name=M47 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1920 0 1 {name=lf1 lab=vdd}
 C {devices/lab_pin.sym} -20 1950 0 0 {name=lf2 lab=gp}
@@ -157,18 +160,18 @@ C {devices/lab_pin.sym} 620 1920 0 1 {name=lf5 lab=gv}
 C {devices/lab_pin.sym} 580 1950 0 0 {name=lf6 lab=gv}
 C {devices/lab_pin.sym} 620 1980 0 1 {name=lf7 lab=vss}
 C {devices/lab_pin.sym} 620 1950 0 1 {name=lf8 lab=vss}
-T {Vth reference: standard-Vt diode} 580 1865 0 0 0.2 0.2 {}
+T {standard-Vt diode, its Vgs follows Vth over the corners} 580 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1950 0 0 {name=M41A L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1920 0 1 {name=lf9 lab=gf}
 C {devices/lab_pin.sym} 1180 1950 0 0 {name=lf10 lab=gv}
 C {devices/lab_pin.sym} 1220 1980 0 1 {name=lf11 lab=src_41a}
 C {devices/lab_pin.sym} 1220 1950 0 1 {name=lf12 lab=vss}
-T {pulls the flat diode, lvt at gv less the drop on R41A} 1180 1865 0 0 0.2 0.2 {}
+T {flat unit: the Vgs of M48 less its own lvt Vgs across R41A, 20 uA at tt} 1180 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 1950 0 0 {name=R41A W=1 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 1920 0 1 {name=lf13 lab=src_41a}
 C {devices/lab_pin.sym} 1800 1980 0 1 {name=lf14 lab=vss}
 C {devices/lab_pin.sym} 1780 1950 0 0 {name=lf15 lab=vss}
-T {Vth(M48) - Vth(M41) across 5.4 kohm} 1780 1865 0 0 0.2 0.2 {}
+T {5.2 kohm at tt, high_po like every unit resistor} 1780 1865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1950 0 0 {name=M41B L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1920 0 1 {name=lf16 lab=gf}
 C {devices/lab_pin.sym} 2380 1950 0 0 {name=lf17 lab=gv}
