@@ -64,24 +64,24 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l20n lab=itail}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l21n lab=vss}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l22n lab=vss}
 T {2 mA, 20 units of Mrt, one tail half for each side} 170 475 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=Rdeg W=4 L=5.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=Rdeg W=4 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 670 0 1 {name=ldg1 lab=sp}
 C {devices/lab_pin.sym} 0 730 0 1 {name=ldg2 lab=sn}
 C {devices/lab_pin.sym} -20 700 0 0 {name=ldg3 lab=vss}
-T {560 ohm degeneration between the tail halves, no DC across it, gm R / 2 near 7} 170 675 0 0 0.16 0.16 {}
+T {590 ohm degeneration between the tail halves, no DC across it, gm R / 2 near 8} 170 675 0 0 0.16 0.16 {}
 T {Folding sources and quads} 840 -1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -900 0 0 {name=Mfp L=0.15 W=3 nf=2 mult=57 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -900 0 0 {name=Mfp L=0.3 W=6 nf=2 mult=57 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -930 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 880 -900 0 0 {name=l24 lab=ifold}
 C {devices/lab_pin.sym} 920 -870 0 1 {name=l25 lab=fp}
 C {devices/lab_pin.sym} 920 -900 0 1 {name=l26 lab=vdd}
-T {2.9 mA in 57 units of Mrf, 0.9 mA left for the switches, hvt for leakage at Vgs = 0} 1070 -925 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -700 0 0 {name=Mfn L=0.15 W=3 nf=2 mult=57 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {2.9 mA in 57 units of Mrf, 0.9 mA left for the switches, hvt for leakage at Vgs = 0, L 0.3 halves the pull of the LO on F} 1070 -925 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -700 0 0 {name=Mfn L=0.3 W=6 nf=2 mult=57 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -730 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 880 -700 0 0 {name=l28 lab=ifold}
 C {devices/lab_pin.sym} 920 -670 0 1 {name=l29 lab=fn}
 C {devices/lab_pin.sym} 920 -700 0 1 {name=l30 lab=vdd}
-T {2.9 mA in 57 units of Mrf, 0.9 mA left for the switches, hvt for leakage at Vgs = 0} 1070 -725 0 0 0.16 0.16 {}
+T {2.9 mA in 57 units of Mrf, 0.9 mA left for the switches, hvt for leakage at Vgs = 0, L 0.3 halves the pull of the LO on F} 1070 -725 0 0 0.16 0.16 {}
 T {I quad} 840 -570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=Mip1 L=0.18 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -530 0 1 {name=l31 lab=fp}
@@ -207,11 +207,11 @@ C {devices/lab_pin.sym} 2700 470 0 1 {name=l101 lab=bbqn}
 C {devices/lab_pin.sym} 2700 530 0 1 {name=l102 lab=vss}
 T {0.18 pF, pole near 480 MHz with the buffer and switches} 2870 475 0 0 0.16 0.16 {}
 T {F-node resonator} 2640 710 0 0 0.25 0.25 {}
-C {devices/ind.sym} 2700 780 0 0 {name=Lf value=5n m=1 footprint=1206 device=inductor}
+C {devices/ind.sym} 2700 780 0 0 {name=Lf value=4.5n m=1 footprint=1206 device=inductor}
 C {devices/lab_pin.sym} 2700 750 0 1 {name=l103 lab=fp}
 C {devices/lab_pin.sym} 2700 810 0 1 {name=l104 lab=fl1}
-T {lumped inductor model, 5 nH across F+ and F-, resonates the F nodes with the well and spiral estimates} 2870 755 0 0 0.16 0.16 {}
-C {devices/res.sym} 2700 980 0 0 {name=Rlf value=17.7 m=1 footprint=1206 device=resistor}
+T {lumped inductor model, 4.5 nH across F+ and F-, resonates the F nodes with the well and spiral estimates} 2870 755 0 0 0.16 0.16 {}
+C {devices/res.sym} 2700 980 0 0 {name=Rlf value=15.9 m=1 footprint=1206 device=resistor}
 C {devices/lab_pin.sym} 2700 950 0 1 {name=l105 lab=fl1}
 C {devices/lab_pin.sym} 2700 1010 0 1 {name=l106 lab=fl2}
 T {series loss of Lf, Q = 8 at 4.5 GHz} 2870 955 0 0 0.16 0.16 {}
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 3580 -700 0 0 {name=l114 lab=itail}
 C {devices/lab_pin.sym} 3620 -670 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 3620 -700 0 1 {name=l116 lab=vss}
 T {tail unit, 100 uA} 3770 -725 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 -500 0 0 {name=Mrf L=0.15 W=3 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 -500 0 0 {name=Mrf L=0.3 W=6 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -530 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 3580 -500 0 0 {name=l118 lab=ifold}
 C {devices/lab_pin.sym} 3620 -470 0 1 {name=l119 lab=fold_rep}
