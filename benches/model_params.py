@@ -190,9 +190,10 @@ def compression_fit(table, headroom):
 
     The gain turns in phase as well as falling in size, by up to 1.4 degrees at the top level at
     the slow corners, and the product of a two-tone test holds both parts. A fit to the size alone
-    read the IIP3 up to 1.5 dB above the chain's two-tone figure. The fit holds only while the mixer
-    output stays inside its headroom, so a device of the headroom record that leaves saturation at
-    the top level fails it.
+    read the IIP3 up to 1.5 dB above the chain's two-tone figure. The model's own term is
+    compressive, so it matches the size of the chain's product whatever the term's angle. The fit
+    holds only while the mixer output stays inside its headroom, so a device of the headroom record
+    that leaves saturation at the top level fails it.
     """
     time = column(table, "time")
     levels, gains = [], []
@@ -212,8 +213,8 @@ def compression_fit(table, headroom):
     gains = np.array(gains)
     squares = np.square(levels)
     small, slope = np.linalg.lstsq(np.column_stack([np.ones_like(squares), squares]), gains, rcond=None)[0]
-    if (slope / small).real >= 0:
-        raise MeasureError("the chain does not compress, so a compressive third-order term does not fit")
+    if not np.isfinite(slope) or abs(slope) * max(squares) < 5e-3 * abs(small):
+        raise MeasureError("the gain moves by less than 0.5 % over the levels, so no third-order term fits")
     iip3 = math.sqrt(abs(small / slope))
     fitted = small + slope * squares
     residual = float(np.max(np.abs(20 * np.log10(np.abs(fitted / gains)))))

@@ -150,12 +150,13 @@ class MixerFitTest(unittest.TestCase):
 
 
 class CompressionTest(unittest.TestCase):
-    def compression_table(self, turn=0.0):
-        """Cubic chain with A_iip3 = 30 mV; turn sets the angle of its third-order term, 0 for compression"""
+    def compression_table(self, turn=0.0, size=1.0):
+        """Cubic chain with A_iip3 = 30 mV; turn sets the angle of its third-order term, 0 for compression,
+        and size 0 leaves the gain flat"""
         ends = model_params.COMPRESSION_ENDS
         time = np.arange(0, ends[-1] + 1e-12, 2e-12)
         levels = np.select([time <= ends[0], time <= ends[1], time <= ends[2]], [2e-3, 10e-3, 15e-3], 20e-3)
-        gain = 40 * (1 - np.exp(1j * turn) * levels ** 2 / 0.03 ** 2)
+        gain = 40 * (1 - size * np.exp(1j * turn) * levels ** 2 / 0.03 ** 2)
         rf = levels * np.cos(2 * math.pi * (F_LO + 50e6) * time)
         phase = 2 * math.pi * 50e6 * time + np.angle(gain)
         return read_table(write_table(["time", "rf", "bbi", "bbq"],
@@ -169,10 +170,13 @@ class CompressionTest(unittest.TestCase):
         self.assertAlmostEqual(fit["compression_top_deg"], math.degrees(np.angle(1 - np.exp(1j * math.pi / 3) * 4 / 9)),
                                delta=0.05)
 
-    def test_expansion_fails(self):
-        print("compression: a gain that rises with level fails")
+    def test_expansion_gives_size(self):
+        print("compression: a gain that rises with level gives the size of its term, 30 mV, one that stays fails")
+        fit = model_params.compression_fit(self.compression_table(math.pi), headroom_record([0.3]))
+        self.assertAlmostEqual(fit["iip3_port_v"] / 0.03, 1, delta=0.01)
+        self.assertGreater(fit["compression_top_db"], 0)
         with self.assertRaises(MeasureError):
-            model_params.compression_fit(self.compression_table(math.pi), headroom_record([0.3]))
+            model_params.compression_fit(self.compression_table(size=0.0), headroom_record([0.3]))
 
     def test_known_iip3(self):
         print("compression: cubic chain with A_iip3 = 30 mV at the port, 0.12 V of headroom left")
