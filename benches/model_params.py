@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, chain_figures, column, read_figure, read_lines, read_table,  # noqa: E402
-                     run_command, run_path, settle_time, tail_mean, tone)
+from measure import (MeasureError, chain_figures, check_settled, column, read_figure, read_lines,  # noqa: E402
+                     read_table, run_command, run_path, running_integral, settle_time, tail_mean, tone)
 
 F_LO = 4492.8e6
 BOLTZMANN_T0 = 1.380649e-23 * 290
@@ -81,6 +81,7 @@ def one_pole(f_low, gain_low, f_high, gain_high):
 def mixer_fit(table, if_low=50e6, if_high=250e6, span=40e-9):
     """Gains and poles of I and Q from the LNA output"""
     time = column(table, "time")
+    check_settled(time, span, "mixer record")
     gains = {}
     for frequency in (if_low, if_high):
         drive = tone(time, column(table, "lna"), F_LO + frequency, span * (F_LO + frequency))
@@ -118,9 +119,14 @@ def drift_free_tone(time, value, frequency, periods):
     return cos_part - 1j * sin_part
 
 
-def iq_balance(table, i_name, q_name, periods, measure=tone):
-    """Q's gain over I's in dB, and I's lead over Q less 90 degrees, at the IF, both signed"""
+def iq_balance(table, i_name, q_name, periods, measure=tone, transient=False):
+    """Q's gain over I's in dB, and I's lead over Q less 90 degrees, at the IF, both signed
+
+    A transient record of the transistors must be measured after the chain has settled.
+    """
     time = column(table, "time")
+    if transient:
+        check_settled(time, periods / IQ_IF, "I/Q record")
     i_out = measure(time, column(table, i_name), IQ_IF, periods)
     q_out = measure(time, column(table, q_name), IQ_IF, periods)
     if abs(i_out) == 0 or abs(q_out) == 0:
@@ -180,10 +186,14 @@ def least_headroom(table, start, stop):
 
 
 def compression_fit(table, headroom):
-    """Third-order amplitude from the gain at each level: G = G0 (1 - A^2 / A_iip3^2)
+    """Third-order amplitude from the complex gain at each level: G = G0 (1 + s A^2), A_iip3^2 = |G0 / s|
 
-    The fit holds only while the mixer output stays inside its headroom, so a device of the
-    headroom record that leaves saturation at the top level fails it.
+    The gain turns in phase as well as falling in size, by up to 1.4 degrees at the top level at
+    the slow corners, and the product of a two-tone test holds both parts. A fit to the size alone
+    read the IIP3 up to 1.5 dB above the chain's two-tone figure. The model's own term is
+    compressive, so it matches the size of the chain's product whatever the term's angle. The fit
+    holds only while the mixer output stays inside its headroom, so a device of the headroom record
+    that leaves saturation at the top level fails it.
     """
     time = column(table, "time")
     levels, gains = [], []
@@ -192,25 +202,29 @@ def compression_fit(table, headroom):
         if time[-1] < end - 1e-12:
             raise MeasureError(f"compression record ends at {time[-1]:.3g} s, before {end:.3g} s")
         span = 1 / COMPRESSION_IF
-        port = abs(tone(time[inside], column(table, "rf")[inside], F_LO + COMPRESSION_IF,
-                        span * (F_LO + COMPRESSION_IF)))
-        if port == 0:
+        port = tone(time[inside], column(table, "rf")[inside], F_LO + COMPRESSION_IF, span * (F_LO + COMPRESSION_IF))
+        if abs(port) == 0:
             raise MeasureError("no RF at the port")
-        out = [abs(tone(time[inside], column(table, name)[inside], COMPRESSION_IF, 1)) for name in ("bbi", "bbq")]
-        levels.append(port)
-        gains.append(np.mean(out) / port)
-    slope, small = np.polyfit(np.square(levels), gains, 1)
-    if slope >= 0:
-        raise MeasureError("the chain does not compress, so a compressive third-order term does not fit")
-    iip3 = math.sqrt(-small / slope)
-    fitted = small * (1 - np.square(levels) / iip3 ** 2)
-    residual = float(np.max(np.abs(20 * np.log10(fitted / np.array(gains)))))
+
+        # Turn Q, which lags I by 90 degrees, onto I, and take the mean of the two channels
+        i_out, q_out = (tone(time[inside], column(table, name)[inside], COMPRESSION_IF, 1) for name in ("bbi", "bbq"))
+        levels.append(abs(port))
+        gains.append((i_out + 1j * q_out) / 2 / port)
+    gains = np.array(gains)
+    squares = np.square(levels)
+    small, slope = np.linalg.lstsq(np.column_stack([np.ones_like(squares), squares]), gains, rcond=None)[0]
+    if not np.isfinite(slope) or abs(slope) * max(squares) < 5e-3 * abs(small):
+        raise MeasureError("the gain moves by less than 0.5 % over the levels, so no third-order term fits")
+    iip3 = math.sqrt(abs(small / slope))
+    fitted = small + slope * squares
+    residual = float(np.max(np.abs(20 * np.log10(np.abs(fitted / gains)))))
 
     # Check the top level's headroom
     margin, device = least_headroom(headroom, COMPRESSION_ENDS[-1] - 1 / COMPRESSION_IF, COMPRESSION_ENDS[-1])
     if margin < 0:
         raise MeasureError(f"{device} leaves saturation at the top compression level, Vds - Vdsat {margin:.3f} V")
-    return {"iip3_port_v": iip3, "compression_top_db": db(gains[-1] / small),
+    return {"iip3_port_v": iip3, "compression_top_db": db(abs(gains[-1] / small)),
+            "compression_top_deg": math.degrees(np.angle(gains[-1] / small)),
             "compression_fit_residual_db": residual, "compression_headroom_v": margin,
             "compression_headroom_device": device}
 
@@ -273,12 +287,12 @@ def cmd_params(args):
     params["noise_port_v_rthz"] = noise_density(nf_db, params["port_gain"])
 
     # Nominal I/Q balance as the transistor chain shows it at 50 MHz IF
-    chain = iq_balance(read_table(args.chain_if50), "bbi", "bbq", IQ_CHAIN_PERIODS)
+    chain = iq_balance(read_table(args.chain_if50), "bbi", "bbq", IQ_CHAIN_PERIODS, transient=True)
     params.update(iq_fit(params, *chain))
 
     # Spread of the mismatch samples about the nominal mixer run
-    nominal = iq_balance(read_table(args.iq), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone)
-    samples = [iq_balance(read_table(path), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone)
+    nominal = iq_balance(read_table(args.iq), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone, transient=True)
+    samples = [iq_balance(read_table(path), "bbi", "bbq", IQ_SAMPLE_PERIODS, drift_free_tone, transient=True)
                for path in args.iq_samples]
     params["iq_gain_sigma_db"], params["iq_phase_sigma_deg"] = iq_spread(nominal, samples)
 
@@ -295,7 +309,7 @@ def cmd_params(args):
     for key in ("lna_gain_db", "port_gain", "lna_fit_residual_db", "compression_fit_residual_db"):
         print(f"  {key:30s} {params[key]:.4g}")
     print(f"  {'compression_headroom_device':30s} {params['compression_headroom_device']}")
-    return {"compression_top_db": params["compression_top_db"],
+    return {"compression_top_db": params["compression_top_db"], "compression_top_deg": params["compression_top_deg"],
             "compression_headroom_v": params["compression_headroom_v"],
             "iq_gain_sigma_db": params["iq_gain_sigma_db"], "iq_phase_sigma_deg": params["iq_phase_sigma_deg"],
             "iq_samples": len(samples)}
@@ -349,22 +363,44 @@ def cmd_compare(args):
 def cmd_iq(args):
     """Model against transistor I/Q balance at 50 MHz IF, each run nominal"""
     model = iq_balance(read_table(args.model), "bb_i", "bb_q", IQ_CHAIN_PERIODS)
-    chain = iq_balance(read_table(args.chain), "bbi", "bbq", IQ_CHAIN_PERIODS)
+    chain = iq_balance(read_table(args.chain), "bbi", "bbq", IQ_CHAIN_PERIODS, transient=True)
     return {"iq_gain_model_db": model[0], "iq_gain_chain_db": chain[0],
             "iq_gain_fit_err_db": abs(model[0] - chain[0]),
             "iq_phase_model_deg": model[1], "iq_phase_chain_deg": chain[1],
             "iq_phase_fit_err_deg": abs(model[1] - chain[1])}
 
 
-def two_tone(time, output, low, high):
-    """Amplitudes of the lower tone and of the lower third-order product, over whole periods of the spacing"""
+def two_tone(time, output, low, high, average=0.0):
+    """Amplitudes of the lower tone and of the lower third-order product, over whole periods of the spacing
+
+    Both tones and both third-order products are fitted together with an offset, a slope and a
+    curvature, because the outputs still drift by a fraction of a millivolt after settling, and a
+    plain transform leaks that drift into a product some 75 dB below the tones. With average set,
+    the record is first averaged over that span, one LO period, so that the LO at the outputs,
+    whose 4.5 GHz is no whole number of cycles of the window, does not leak into the product.
+    """
     spacing = high - low
-    periods = math.floor((time[-1] - time[0]) * spacing + 1e-6)
+    periods = math.floor((time[-1] - time[0] - average) * spacing + 1e-6)
     if periods < 1:
         raise MeasureError("two-tone record is shorter than one period of the tone spacing")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
     span = periods / spacing
-    fundamental = abs(tone(time, output, low, span * low))
-    product = abs(tone(time, output, 2 * low - high, span * (2 * low - high)))
+    stop = time[-1]
+    count = max(int(64 * span * (2 * high - low)), int(8 * np.count_nonzero(time >= stop - span)))
+    grid = stop - span + (np.arange(count) + 0.5) * span / count
+    if average > 0:
+        integral = running_integral(time, output)
+        samples = (np.interp(grid, time, integral) - np.interp(grid - average, time, integral)) / average
+    else:
+        samples = np.interp(grid, time, output)
+    offset = (grid - (stop - span / 2)) / span
+    columns = [np.ones_like(grid), offset, offset ** 2]
+    for frequency in (low, 2 * low - high, high, 2 * high - low):
+        columns += [np.cos(2 * math.pi * frequency * grid), np.sin(2 * math.pi * frequency * grid)]
+    fit = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    fundamental = math.hypot(fit[3], fit[4])
+    product = math.hypot(fit[5], fit[6])
     if fundamental == 0 or product == 0:
         raise MeasureError("two-tone record lacks a tone or its third-order product")
     return fundamental, product, span
@@ -385,7 +421,8 @@ def chain_iip3(paths, emfs, low, high):
         time = column(table, "time")
         figures[f"tone_dbm_{level}"] = available_dbm(emf)
         for channel in ("i", "q"):
-            fundamental, product, _ = two_tone(time, column(table, "bb" + channel), low, high)
+            fundamental, product, span = two_tone(time, column(table, "bb" + channel), low, high, 1 / F_LO)
+            check_settled(time, span, "two-tone record")
             figures[f"im3_{channel}_dbc_{level}"] = db(product / fundamental)
             figures[f"iip3_{channel}_dbm_{level}"] = available_dbm(emf * math.sqrt(fundamental / product))
     figures["iip3_dbm"] = min(value for name, value in figures.items() if name.startswith("iip3_"))
