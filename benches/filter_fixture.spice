@@ -7,15 +7,15 @@ vbb vdd vdd_bb 0
 
 * Mixer loads at node 1, Rm and Cm as drawn in the mixer. The switch current
 * follows rf_on, because the mixer takes its enable from it.
-.param imix=0.41m
-xrmip 0 inip 0 sky130_fd_pr__res_high_po W=3 L=9.4 mult=1 m=1
-xrmin 0 inin 0 sky130_fd_pr__res_high_po W=3 L=9.4 mult=1 m=1
-xrmqp 0 inqp 0 sky130_fd_pr__res_high_po W=3 L=9.4 mult=1 m=1
-xrmqn 0 inqn 0 sky130_fd_pr__res_high_po W=3 L=9.4 mult=1 m=1
-xcmip inip 0 sky130_fd_pr__cap_mim_m3_1 W=10.1 L=10.1 MF=1 m=1
-xcmin inin 0 sky130_fd_pr__cap_mim_m3_1 W=10.1 L=10.1 MF=1 m=1
-xcmqp inqp 0 sky130_fd_pr__cap_mim_m3_1 W=10.1 L=10.1 MF=1 m=1
-xcmqn inqn 0 sky130_fd_pr__cap_mim_m3_1 W=10.1 L=10.1 MF=1 m=1
+.param imix=0.375m
+xrmip 0 inip 0 sky130_fd_pr__res_high_po W=3 L=11.5 mult=1 m=1
+xrmin 0 inin 0 sky130_fd_pr__res_high_po W=3 L=11.5 mult=1 m=1
+xrmqp 0 inqp 0 sky130_fd_pr__res_high_po W=3 L=11.5 mult=1 m=1
+xrmqn 0 inqn 0 sky130_fd_pr__res_high_po W=3 L=11.5 mult=1 m=1
+xcmip inip 0 sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1 m=1
+xcmin inin 0 sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1 m=1
+xcmqp inqp 0 sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1 m=1
+xcmqn inqn 0 sky130_fd_pr__cap_mim_m3_1 W=9.1 L=9.1 MF=1 m=1
 bmixip 0 inip i = {imix}*min(1, max(0, v(rf_on)/{vdd}))
 bmixin 0 inin i = {imix}*min(1, max(0, v(rf_on)/{vdd}))
 bmixqp 0 inqp i = {imix}*min(1, max(0, v(rf_on)/{vdd}))

@@ -3,9 +3,9 @@
 .include benches/filter_fixture.spice
 
 * The sequencer raises en_rf 12 clock cycles after en_bias and holds settle
-* high for the first 8 cycles (167 ns) of its RF wait. With held=1 both
+* high for the first 12 cycles (250 ns) of its RF wait. With held=1 both
 * enables are high from the start and settle stays low, for the settled run.
-.param held=0 tbias=100n trf={tbias + 12/48e6} tsettle={8/48e6}
+.param held=0 tbias=100n trf={tbias + 12/48e6} tsettle={12/48e6}
 vsupply vdd 0 {vdd}
 ven_bias en_bias_drv 0 pwl(0 {held*vdd} {tbias} {held*vdd} {tbias + 0.1n} {vdd})
 ven_rf en_rf_drv 0 pwl(0 {held*vdd} {trf} {held*vdd} {trf + 0.1n} {vdd})
