@@ -11,7 +11,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build netlists rtl sim margins fnode mismatch crossed model-params iip3 plots test signoff check clean
+.PHONY: build netlists rtl sim margins fnode mismatch crossed model-params iip3 chain-filter plots test signoff check clean
 
 build: netlists rtl layout extract
 
@@ -140,6 +140,10 @@ iip3: build
 	signoff sim benches/iip3.toml two_tone_sweep > build/iip3/two_tone_sweep.log 2>&1 \
 	  || { tail -5 build/iip3/two_tone_sweep.log; exit 1; }
 	@grep -E "^two_tone_sweep " build/iip3/two_tone_sweep.log
+
+# Chain benches with the channel filter between the mixer and the buffers, at the trim search's code
+chain-filter: build
+	benches/chain_filter.sh $(CORNER)
 
 # Datasheet curves from runs at every corner
 PLOT_BENCHES := model lna_noise lna_match

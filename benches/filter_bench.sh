@@ -68,8 +68,8 @@ case $bench in
     measure supply supply.raw --start 20e-9 --stop 60e-9
     ;;
   settle)
-    measure probe "$root/spice/filter.spice" --saves settle_saves.spice
-    simulate benches/filter_settle.spice settle "$run/code.spice" "$run/settle_saves.spice"
+    measure probe "$root/spice/filter.spice" --out filter_probed.spice --saves settle_saves.spice
+    simulate benches/filter_settle.spice settle "$run/code.spice" "$run/filter_probed.spice" "$run/settle_saves.spice"
     reference settle
     measure settle held.raw powerup.raw --vdd "$vdd" --pd-start 20e-9 --pd-stop 100e-9
     ;;

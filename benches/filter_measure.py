@@ -584,12 +584,20 @@ def settle_delay(time, value, final, start, tolerance, floor):
     return max(0.0, float(times[np.nonzero(outside)[0][-1] + 1]) - start), True
 
 
-def settle_figures(held, powerup, vdd, tolerance, tail, pd_window, current_range, floor, limit=400e-9):
+def settle_figures(held, powerup, vdd, tolerance, tail, pd_window, current_range, floor, current_floor=1e-6,
+                   limit=400e-9):
+    """Latest time after rf_on at which a branch current or an output leaves its band around the held run
+
+    Every ammeter on a supply pin of the filter's cells (i(v.xdut...vprobe_...)) is
+    a branch current and is held to tolerance x max(|final|, current_floor); every
+    other saved voltage but rf_on is held to tolerance x max(|final|, floor).
+    """
     held_time = column(held, "time")
     time = column(powerup, "time")
-    nets = [name for name in held if name.startswith("v(") and name not in ("v(rf_on)",)]
-    if not nets:
-        raise MeasureError("the held run saved no net")
+    currents = [name for name in held if re.fullmatch(r"i\(v\.xdut\.(?:\w+\.)?vprobe_\w+\)", name)]
+    voltages = [name for name in held if name.startswith("v(") and name not in ("v(rf_on)", "v(vdd_filt)")]
+    if not currents:
+        raise MeasureError("the held run saved no branch current of the filter")
     current = window_mean(held_time, column(held, "i(vfilt)"), held_time[-1] - tail, held_time[-1])
     if not current_range[0] <= current <= current_range[1]:
         raise MeasureError(f"the held run draws {current * 1e3:.4g} mA, outside the "
@@ -601,11 +609,12 @@ def settle_figures(held, powerup, vdd, tolerance, tail, pd_window, current_range
     if time[-1] - rf_on < limit:
         raise MeasureError(f"the record ends {(time[-1] - rf_on) * 1e9:.0f} ns after rf_on, before the {limit * 1e9:g} ns limit")
     delays, unsettled = {}, []
-    for net in nets:
-        final = window_mean(held_time, held[net], held_time[-1] - tail, held_time[-1])
-        delays[net], settled = settle_delay(time, column(powerup, net), final, rf_on, tolerance, floor)
+    for name in currents + voltages:
+        final = window_mean(held_time, held[name], held_time[-1] - tail, held_time[-1])
+        least = current_floor if name in currents else floor
+        delays[name], settled = settle_delay(time, column(powerup, name), final, rf_on, tolerance, least)
         if not settled:
-            unsettled.append(f"{net} ends at {column(powerup, net)[-1]:.4g} V against {final:.4g} V")
+            unsettled.append(f"{name} ends at {column(powerup, name)[-1]:.4g} against {final:.4g}")
     return {"settle_ns": max(delays.values()) * 1e9, "pd_ua": leakage * 1e6, "rf_on_ns": rf_on * 1e9,
             "delays": delays, "unsettled": unsettled}
 
@@ -613,14 +622,14 @@ def settle_figures(held, powerup, vdd, tolerance, tail, pd_window, current_range
 def cmd_settle(args):
     figures = settle_figures(read_raw(args.held), read_raw(args.powerup), args.vdd, args.tolerance, args.tail,
                              (args.pd_start, args.pd_stop), (args.current_min, args.current_max), args.floor,
-                             args.limit)
+                             args.current_floor, args.limit)
     delays = figures.pop("delays")
-    print(f"rf_on rises at {figures.pop('rf_on_ns'):.1f} ns; {len(delays)} nets judged, the slowest:")
+    print(f"rf_on rises at {figures.pop('rf_on_ns'):.1f} ns; {len(delays)} branch currents and outputs judged, the slowest:")
     for net, delay in sorted(delays.items(), key=lambda item: -item[1])[:args.top]:
         print(f"  {net:40s} {delay * 1e9:7.1f} ns")
     unsettled = figures.pop("unsettled")
     if unsettled:
-        print(f"{len(unsettled)} nets are outside their band at the end of the record, so the settling time "
+        print(f"{len(unsettled)} signals are outside their band at the end of the record, so the settling time "
               "is the record's length after rf_on, a lower bound:")
         for text in unsettled:
             print(f"  {text}")
@@ -685,7 +694,8 @@ def main(argv=None):
     settle.add_argument("powerup")
     settle.add_argument("--vdd", type=float, required=True)
     settle.add_argument("--tolerance", type=float, default=0.01)
-    settle.add_argument("--floor", type=float, default=0.1, help="least level the band is taken from, V")
+    settle.add_argument("--floor", type=float, default=0.1, help="least level a voltage's band is taken from, V")
+    settle.add_argument("--current-floor", type=float, default=1e-6, help="least level a current's band is taken from, A")
     settle.add_argument("--tail", type=float, default=10e-9, help="end of the held run averaged for finals")
     settle.add_argument("--pd-start", type=float, required=True)
     settle.add_argument("--pd-stop", type=float, required=True)

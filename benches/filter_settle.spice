@@ -1,6 +1,9 @@
 * umbrx filter settling from rf_on and power-down leakage
-.include spice/filter.spice
 .include benches/filter_fixture.spice
+
+* The filter comes from its bench script, as a copy with an ammeter on every
+* supply pin of its instances, so each branch current is judged
+.save v(rf_on) v(bbip) v(bbin) v(bbqp) v(bbqn)
 
 * The sequencer raises en_rf 12 clock cycles after en_bias and holds settle
 * high for the first 12 cycles (250 ns) of its RF wait. With held=1 both

@@ -386,17 +386,24 @@ class SupplyTest(unittest.TestCase):
             measure.supply_figures(plot, 20e-9, 60e-9)
 
 
-def settle_raws(taus=(40e-9, 40e-9), finals=(0.9, 0.45), leakage=2e-9, current=2e-3, start=None, offset=0.0):
-    """Held run at the finals; power-up with rf_on at 350 ns and each net rising from zero"""
+def settle_raws(taus=(40e-9, 40e-9), finals=(0.9, 0.45), leakage=2e-9, current=2e-3, start=None, offset=0.0,
+                branch_tau=20e-9, branch_final=40e-6, branch_offset=0.0):
+    """Held run at the finals; power-up with rf_on at 350 ns, each output rising from zero and one branch current"""
     held_time = np.linspace(0, 100e-9, 201)
     held = {"time": held_time, "v(rf_on)": np.full_like(held_time, 1.8), "i(vfilt)": np.full_like(held_time, current)}
     time = np.linspace(0, 1.1e-6, 2201)
     rf_on = 1.8 * np.clip((time - 349.5e-9) / 1e-9, 0, 1)
     powerup = {"time": time, "v(rf_on)": rf_on, "i(vfilt)": np.where(time < 350e-9, leakage, current)}
+
+    def rise(tau):
+        return 1 - np.exp(-np.clip(time - 350e-9, 0, None) / tau) if tau else np.zeros_like(time)
+
     for index, (tau, final) in enumerate(zip(taus, finals)):
-        held[f"v(xdut.xi.n{index}p)"] = np.full_like(held_time, final)
-        rise = 1 - np.exp(-np.clip(time - 350e-9, 0, None) / tau) if tau else np.zeros_like(time)
-        powerup[f"v(xdut.xi.n{index}p)"] = (final + offset) * rise
+        held[f"v(bb{index})"] = np.full_like(held_time, final)
+        powerup[f"v(bb{index})"] = (final + offset) * rise(tau)
+    branch = "i(v.xdut.xi.vprobe_arrays_xf1_4)"
+    held[branch] = np.full_like(held_time, branch_final)
+    powerup[branch] = (branch_final + branch_offset) * rise(branch_tau)
     return write_raw(held), write_raw(powerup)
 
 
@@ -411,24 +418,29 @@ class SettleTest(unittest.TestCase):
         self.assertAlmostEqual(figures["settle_ns"], 40 * math.log(100), delta=1.0)
         self.assertAlmostEqual(figures["pd_ua"], 0.002, delta=1e-6)
 
-    def test_slowest_net_wins(self):
-        print("settle: the slower of 20 and 70 ns nets wins in either order")
+    def test_slowest_signal_wins(self):
+        print("settle: the slower of 20 and 70 ns outputs wins in either order, and a slow branch current wins over both")
         for taus in ((20e-9, 70e-9), (70e-9, 20e-9)):
             figures = self.figures(*settle_raws(taus=taus))
             self.assertAlmostEqual(figures["settle_ns"], 70 * math.log(100), delta=1.0)
+        figures = self.figures(*settle_raws(taus=(20e-9, 30e-9), branch_tau=90e-9))
+        self.assertAlmostEqual(figures["settle_ns"], 90 * math.log(100), delta=1.0)
 
     def test_floor_near_ground(self):
-        print("settle: a net that settles at 20 mV is held to 1 mV, not 0.2 mV")
+        print("settle: an output that settles at 20 mV is held to 1 mV, a branch current of 0.2 uA to 10 nA")
         figures = self.figures(*settle_raws(taus=(10e-9, 40e-9), finals=(0.9, 0.02)))
+        self.assertAlmostEqual(figures["settle_ns"], 40 * math.log(20), delta=1.0)
+        figures = self.figures(*settle_raws(taus=(10e-9, 10e-9), branch_tau=40e-9, branch_final=0.2e-6))
         self.assertAlmostEqual(figures["settle_ns"], 40 * math.log(20), delta=1.0)
 
     def test_dead_or_wrong_filter_reads_whole_record(self):
-        print("settle: a net that never starts, or settles elsewhere, reads the 750 ns after rf_on")
-        for case in (settle_raws(taus=(40e-9, 0)), settle_raws(offset=0.05)):
+        print("settle: an output that never starts, or settles elsewhere, and a branch current 2 % off read 750 ns")
+        for case in (settle_raws(taus=(40e-9, 0)), settle_raws(offset=0.05), settle_raws(branch_offset=0.8e-6)):
             figures = self.figures(*case)
             self.assertAlmostEqual(figures["settle_ns"], 750, delta=1.0)
         self.assertEqual(len(self.figures(*settle_raws(taus=(40e-9, 0)))["unsettled"]), 1)
         self.assertEqual(len(self.figures(*settle_raws(offset=0.05))["unsettled"]), 2)
+        self.assertEqual(len(self.figures(*settle_raws(branch_offset=0.8e-6))["unsettled"]), 1)
 
     def test_dead_held_run_fails(self):
         print("settle: a held run that draws no current, or a record shorter than the limit, fails")
@@ -440,12 +452,17 @@ class SettleTest(unittest.TestCase):
                                    (20e-9, 100e-9), (0.2e-3, 10e-3), 0.1, limit=800e-9)
 
     def test_bad_input_fails(self):
-        print("settle: a missing or garbled record fails")
+        print("settle: a missing or garbled record, or one without a branch current, fails")
         held, powerup = settle_raws()
         with self.assertRaises(measure.MeasureError):
             self.figures(held, "/nonexistent/powerup.raw")
         with self.assertRaises(measure.MeasureError):
             self.figures(temporary("Title: test\nNo. Variables: 2\n"), powerup)
+        plot = measure.read_raw(held)
+        del plot["i(v.xdut.xi.vprobe_arrays_xf1_4)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_figures(plot, measure.read_raw(powerup), 1.8, 0.01, 10e-9, (20e-9, 100e-9),
+                                   (0.2e-3, 10e-3), 0.1)
 
 
 class CommandTest(unittest.TestCase):
