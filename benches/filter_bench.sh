@@ -8,10 +8,10 @@ header=${SIGNOFF_HEADER:?set SIGNOFF_HEADER to the corner header}
 netlist=${SIGNOFF_NETLIST:?set SIGNOFF_NETLIST to the cell netlists}
 corner=${SIGNOFF_CORNER:?set SIGNOFF_CORNER}
 vdd=${SIGNOFF_VDD:?set SIGNOFF_VDD}
-bench=${1:?usage: filter_bench.sh trim|two_tone|noise|supply|settle}
+bench=${1:?usage: filter_bench.sh trim|two_tone|noise|supply|settle|iq}
 case $bench in
-  trim|two_tone|noise|supply|settle) ;;
-  *) echo "usage: filter_bench.sh trim|two_tone|noise|supply|settle" >&2; exit 2 ;;
+  trim|two_tone|noise|supply|settle|iq) ;;
+  *) echo "usage: filter_bench.sh trim|two_tone|noise|supply|settle|iq" >&2; exit 2 ;;
 esac
 export SIGNOFF_DIR=$run
 printf 'set ngbehavior=hsa\nset num_threads=1\n' > "$run/.spiceinit"
@@ -72,5 +72,11 @@ case $bench in
     simulate benches/filter_settle.spice settle "$run/code.spice" "$run/filter_probed.spice" "$run/settle_saves.spice"
     reference settle
     measure settle held.raw powerup.raw --vdd "$vdd" --pd-start 20e-9 --pd-stop 100e-9
+    ;;
+  iq)
+    simulate benches/filter_iq.spice iq "$run/code.spice"
+    reference iq
+    grep -m 1 -E "^iq_gain_err_db = " "$run/iq.log" || { echo "filter bench: iq printed no gain error" >&2; exit 1; }
+    grep -m 1 -E "^iq_phase_err_deg = " "$run/iq.log" || { echo "filter bench: iq printed no phase error" >&2; exit 1; }
     ;;
 esac
