@@ -60,16 +60,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=Cinn model=cap_mim_m3_1 W=27
 C {devices/lab_pin.sym} 800 170 0 1 {name=l27 lab=inn}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l28 lab=gn}
 T {1.5 pF, 6 % loss into the input gates} 970 175 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=Rgp W=0.35 L=880 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=Rgp W=0.35 L=1760 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l29 lab=trip}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l30 lab=gp}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l31 lab=vss}
-T {880 kohm, 0.12 MHz corner with Cinp} 1770 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=Rgn W=0.35 L=880 model=res_high_po spiceprefix=X mult=1}
+T {1.75 Mohm, 0.06 MHz corner with Cinp} 1770 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=Rgn W=0.35 L=1760 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 170 0 1 {name=l32 lab=trip}
 C {devices/lab_pin.sym} 1600 230 0 1 {name=l33 lab=gn}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l34 lab=vss}
-T {880 kohm, 0.12 MHz corner with Cinp} 1770 175 0 0 0.16 0.16 {}
+T {1.75 Mohm, 0.06 MHz corner with Cinp} 1770 175 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=Coutp model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 1 {name=l35 lab=n5p}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l36 lab=outp}
@@ -88,16 +88,16 @@ C {devices/lab_pin.sym} 3200 170 0 1 {name=l42 lab=inn}
 C {devices/lab_pin.sym} 3200 230 0 1 {name=l43 lab=mixcm}
 C {devices/lab_pin.sym} 3180 200 0 0 {name=l44 lab=vss}
 T {220 kohm to the mixer common mode, 0.05 dB load on Rm} 3370 175 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 4000 0 0 0 {name=Rop W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4000 0 0 0 {name=Rop W=0.35 L=1200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4000 -30 0 1 {name=l45 lab=mixcm}
 C {devices/lab_pin.sym} 4000 30 0 1 {name=l46 lab=outp}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l47 lab=vss}
-T {600 kohm, 0.13 MHz corner with Coutp} 4170 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 4000 200 0 0 {name=Ron W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+T {1.19 Mohm, 0.07 MHz corner with Coutp} 4170 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 4000 200 0 0 {name=Ron W=0.35 L=1200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4000 170 0 1 {name=l48 lab=mixcm}
 C {devices/lab_pin.sym} 4000 230 0 1 {name=l49 lab=outn}
 C {devices/lab_pin.sym} 3980 200 0 0 {name=l50 lab=vss}
-T {600 kohm, 0.13 MHz corner with Coutp} 4170 175 0 0 0.16 0.16 {}
+T {1.19 Mohm, 0.07 MHz corner with Coutp} 4170 175 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Msgp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l51 lab=gp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l52 lab=settle}
