@@ -14,58 +14,58 @@ C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=fc1}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=fc0}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vf}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mnap L=0.7 W=0.817 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mnap L=0.7 W=0.785 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=p}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {termination of node 1 with b1, a1 - b1 = 0.49 unit, a1 + b1 = 1.6 units} 170 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=Mpap L=0.7 W=3.267 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {termination of node 1 with b1, a1 - b1 = 0.41 unit, a1 + b1 = 1.6 units} 170 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=Mpap L=0.7 W=3.142 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l5 lab=vf}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 lab=p}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l7 lab=p}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l8 lab=vf}
-T {termination of node 1 with b1, a1 - b1 = 0.49 unit, a1 + b1 = 1.6 units} 170 -185 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=Mnbp L=0.7 W=0.431 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {termination of node 1 with b1, a1 - b1 = 0.41 unit, a1 + b1 = 1.6 units} 170 -185 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=Mnbp L=0.7 W=0.463 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=p}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=n}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
 T {cross inverter, keeps node 1 lightly damped for the mixer pole} 970 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -160 0 0 {name=Mpbp L=0.7 W=1.725 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -160 0 0 {name=Mpbp L=0.7 W=1.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -190 0 1 {name=l13 lab=vf}
 C {devices/lab_pin.sym} 780 -160 0 0 {name=l14 lab=n}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l15 lab=p}
 C {devices/lab_pin.sym} 820 -160 0 1 {name=l16 lab=vf}
 T {cross inverter, keeps node 1 lightly damped for the mixer pole} 970 -185 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mnan L=0.7 W=0.817 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mnan L=0.7 W=0.785 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=n}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=n}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
-T {termination of node 1 with b1, a1 - b1 = 0.49 unit, a1 + b1 = 1.6 units} 1770 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -160 0 0 {name=Mpan L=0.7 W=3.267 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {termination of node 1 with b1, a1 - b1 = 0.41 unit, a1 + b1 = 1.6 units} 1770 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -160 0 0 {name=Mpan L=0.7 W=3.142 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -190 0 1 {name=l21 lab=vf}
 C {devices/lab_pin.sym} 1580 -160 0 0 {name=l22 lab=n}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l23 lab=n}
 C {devices/lab_pin.sym} 1620 -160 0 1 {name=l24 lab=vf}
-T {termination of node 1 with b1, a1 - b1 = 0.49 unit, a1 + b1 = 1.6 units} 1770 -185 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=Mnbn L=0.7 W=0.431 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {termination of node 1 with b1, a1 - b1 = 0.41 unit, a1 + b1 = 1.6 units} 1770 -185 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=Mnbn L=0.7 W=0.463 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l25 lab=n}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=p}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l28 lab=vss}
 T {cross inverter, keeps node 1 lightly damped for the mixer pole} 2570 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -160 0 0 {name=Mpbn L=0.7 W=1.725 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -160 0 0 {name=Mpbn L=0.7 W=1.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -190 0 1 {name=l29 lab=vf}
 C {devices/lab_pin.sym} 2380 -160 0 0 {name=l30 lab=p}
 C {devices/lab_pin.sym} 2420 -130 0 1 {name=l31 lab=n}
 C {devices/lab_pin.sym} 2420 -160 0 1 {name=l32 lab=vf}
 T {cross inverter, keeps node 1 lightly damped for the mixer pole} 2570 -185 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cfp model=cap_mim_m3_1 W=1.82 L=1.82 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cfp model=cap_mim_m3_1 W=4.06 L=4.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l33 lab=p}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l34 lab=vss}
-T {fixed part, 7.8 fF, sets the code-0 share of the node need} 170 375 0 0 0.16 0.16 {}
+T {fixed part, 35.4 fF, predistorts the low codes for the slower mixer pole} 170 375 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=Cb0p model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l35 lab=p}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l36 lab=b0p}
@@ -120,10 +120,10 @@ C {devices/capa.sym} 4800 400 0 0 {name=Cwp value=8f m=1 footprint=1206 device="
 C {devices/lab_pin.sym} 4800 370 0 1 {name=l65 lab=p}
 C {devices/lab_pin.sym} 4800 430 0 1 {name=l66 lab=vss}
 T {estimate: node wiring and bank routing, 8 fF} 4970 375 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cfn model=cap_mim_m3_1 W=1.82 L=1.82 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cfn model=cap_mim_m3_1 W=4.06 L=4.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l67 lab=n}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l68 lab=vss}
-T {fixed part, 7.8 fF, sets the code-0 share of the node need} 170 975 0 0 0.16 0.16 {}
+T {fixed part, 35.4 fF, predistorts the low codes for the slower mixer pole} 170 975 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=Cb0n model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 970 0 1 {name=l69 lab=n}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=l70 lab=b0n}
@@ -178,8 +178,8 @@ C {devices/capa.sym} 4800 1000 0 0 {name=Cwn value=8f m=1 footprint=1206 device=
 C {devices/lab_pin.sym} 4800 970 0 1 {name=l99 lab=n}
 C {devices/lab_pin.sym} 4800 1030 0 1 {name=l100 lab=vss}
 T {estimate: node wiring and bank routing, 8 fF} 4970 975 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=Rd W=0.35 L=73.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=Rd W=0.35 L=93.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1570 0 1 {name=l101 lab=p}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=l102 lab=n}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l103 lab=vss}
-T {74 kohm across the node damps it by 27 uS, more in proportion where gm is low, which evens the node Q over the corners} 170 1575 0 0 0.16 0.16 {}
+T {94 kohm across the node damps it by 21 uS, more in proportion where gm is low, which evens the node Q over the corners} 170 1575 0 0 0.16 0.16 {}

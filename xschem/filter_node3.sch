@@ -14,54 +14,54 @@ C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=fc1}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=fc0}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vf}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mnap L=0.7 W=0.913 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mnap L=0.7 W=0.966 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=p}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {common mode with b3, a3 + b3 = 2.4 units, b3 - a3 = 0.06 cancels loss} 170 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=Mpap L=0.7 W=3.65 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {common mode with b3, a3 + b3 = 2.4 units, a3 - b3 = 0.08 damps the node for IIP3} 170 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=Mpap L=0.7 W=3.863 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l5 lab=vf}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 lab=p}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l7 lab=p}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l8 lab=vf}
-T {common mode with b3, a3 + b3 = 2.4 units, b3 - a3 = 0.06 cancels loss} 170 -185 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=Mnbp L=0.7 W=0.959 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {common mode with b3, a3 + b3 = 2.4 units, a3 - b3 = 0.08 damps the node for IIP3} 170 -185 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=Mnbp L=0.7 W=0.906 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=p}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=n}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {cross inverter, node conductance stays positive at ss_cold} 970 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -160 0 0 {name=Mpbp L=0.7 W=3.838 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cross inverter, with a3 sets the node loss} 970 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -160 0 0 {name=Mpbp L=0.7 W=3.625 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -190 0 1 {name=l13 lab=vf}
 C {devices/lab_pin.sym} 780 -160 0 0 {name=l14 lab=n}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l15 lab=p}
 C {devices/lab_pin.sym} 820 -160 0 1 {name=l16 lab=vf}
-T {cross inverter, node conductance stays positive at ss_cold} 970 -185 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mnan L=0.7 W=0.913 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cross inverter, with a3 sets the node loss} 970 -185 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mnan L=0.7 W=0.966 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=n}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=n}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
-T {common mode with b3, a3 + b3 = 2.4 units, b3 - a3 = 0.06 cancels loss} 1770 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -160 0 0 {name=Mpan L=0.7 W=3.65 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {common mode with b3, a3 + b3 = 2.4 units, a3 - b3 = 0.08 damps the node for IIP3} 1770 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -160 0 0 {name=Mpan L=0.7 W=3.863 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -190 0 1 {name=l21 lab=vf}
 C {devices/lab_pin.sym} 1580 -160 0 0 {name=l22 lab=n}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l23 lab=n}
 C {devices/lab_pin.sym} 1620 -160 0 1 {name=l24 lab=vf}
-T {common mode with b3, a3 + b3 = 2.4 units, b3 - a3 = 0.06 cancels loss} 1770 -185 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=Mnbn L=0.7 W=0.959 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {common mode with b3, a3 + b3 = 2.4 units, a3 - b3 = 0.08 damps the node for IIP3} 1770 -185 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=Mnbn L=0.7 W=0.906 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l25 lab=n}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=p}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l28 lab=vss}
-T {cross inverter, node conductance stays positive at ss_cold} 2570 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -160 0 0 {name=Mpbn L=0.7 W=3.838 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cross inverter, with a3 sets the node loss} 2570 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -160 0 0 {name=Mpbn L=0.7 W=3.625 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -190 0 1 {name=l29 lab=vf}
 C {devices/lab_pin.sym} 2380 -160 0 0 {name=l30 lab=p}
 C {devices/lab_pin.sym} 2420 -130 0 1 {name=l31 lab=n}
 C {devices/lab_pin.sym} 2420 -160 0 1 {name=l32 lab=vf}
-T {cross inverter, node conductance stays positive at ss_cold} 2570 -185 0 0 0.16 0.16 {}
+T {cross inverter, with a3 sets the node loss} 2570 -185 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cb0p model=cap_mim_m3_1 W=2.39 L=2.39 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l33 lab=p}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l34 lab=b0p}
@@ -170,8 +170,16 @@ C {devices/capa.sym} 4000 1000 0 0 {name=Cwn value=8f m=1 footprint=1206 device=
 C {devices/lab_pin.sym} 4000 970 0 1 {name=l95 lab=n}
 C {devices/lab_pin.sym} 4000 1030 0 1 {name=l96 lab=vss}
 T {estimate: node wiring and bank routing, 8 fF} 4170 975 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=Rd W=0.35 L=362 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=Rd W=0.35 L=115.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1570 0 1 {name=l97 lab=p}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=l98 lab=n}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l99 lab=vss}
-T {364 kohm across the node, evens the node Q over the corners} 170 1575 0 0 0.16 0.16 {}
+T {116 kohm across the node, evens the node Q over the corners and holds the inner swing down for IIP3} 170 1575 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 400 0 0 {name=Cfp model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4800 370 0 1 {name=l201 lab=p}
+C {devices/lab_pin.sym} 4800 430 0 1 {name=l202 lab=vss}
+T {fixed part, 10.1 fF, predistorts the low codes for the slower mixer pole} 4970 375 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 1000 0 0 {name=Cfn model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4800 970 0 1 {name=l203 lab=n}
+C {devices/lab_pin.sym} 4800 1030 0 1 {name=l204 lab=vss}
+T {fixed part, 10.1 fF, predistorts the low codes for the slower mixer pole} 4970 975 0 0 0.16 0.16 {}

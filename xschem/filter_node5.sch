@@ -14,34 +14,34 @@ C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=fc1}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=fc0}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vf}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mnap L=0.7 W=2.57 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mnap L=0.7 W=2.108 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=p}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=p}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {node 5 termination, 1.37 units at 2.4 units of admittance, also its common mode} 170 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=Mpap L=0.7 W=10.28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {node 5 termination, 1.13 units at 2.4 units of admittance, also its common mode} 170 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=Mpap L=0.7 W=8.433 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l5 lab=vf}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 lab=p}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l7 lab=p}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l8 lab=vf}
-T {node 5 termination, 1.37 units at 2.4 units of admittance, also its common mode} 170 -185 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mnan L=0.7 W=2.57 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {node 5 termination, 1.13 units at 2.4 units of admittance, also its common mode} 170 -185 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mnan L=0.7 W=2.108 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l9 lab=n}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l10 lab=n}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l12 lab=vss}
-T {node 5 termination, 1.37 units at 2.4 units of admittance, also its common mode} 1770 -25 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -160 0 0 {name=Mpan L=0.7 W=10.28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {node 5 termination, 1.13 units at 2.4 units of admittance, also its common mode} 1770 -25 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -160 0 0 {name=Mpan L=0.7 W=8.433 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -190 0 1 {name=l13 lab=vf}
 C {devices/lab_pin.sym} 1580 -160 0 0 {name=l14 lab=n}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l15 lab=n}
 C {devices/lab_pin.sym} 1620 -160 0 1 {name=l16 lab=vf}
-T {node 5 termination, 1.37 units at 2.4 units of admittance, also its common mode} 1770 -185 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cfp model=cap_mim_m3_1 W=2.97 L=2.97 MF=1 spiceprefix=X}
+T {node 5 termination, 1.13 units at 2.4 units of admittance, also its common mode} 1770 -185 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cfp model=cap_mim_m3_1 W=2.01 L=2.01 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l17 lab=p}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l18 lab=vss}
-T {fixed part, 19.5 fF, sets the code-0 share of the node need} 170 375 0 0 0.16 0.16 {}
+T {fixed part, 9.3 fF, predistorts the low codes for the slower mixer pole} 170 375 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=Cb0p model=cap_mim_m3_1 W=2.26 L=2.26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l19 lab=p}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l20 lab=b0p}
@@ -96,10 +96,10 @@ C {devices/capa.sym} 4800 400 0 0 {name=Cwp value=8f m=1 footprint=1206 device="
 C {devices/lab_pin.sym} 4800 370 0 1 {name=l49 lab=p}
 C {devices/lab_pin.sym} 4800 430 0 1 {name=l50 lab=vss}
 T {estimate: node wiring and bank routing, 8 fF} 4970 375 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cfn model=cap_mim_m3_1 W=2.97 L=2.97 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cfn model=cap_mim_m3_1 W=2.01 L=2.01 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l51 lab=n}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l52 lab=vss}
-T {fixed part, 19.5 fF, sets the code-0 share of the node need} 170 975 0 0 0.16 0.16 {}
+T {fixed part, 9.3 fF, predistorts the low codes for the slower mixer pole} 170 975 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=Cb0n model=cap_mim_m3_1 W=2.26 L=2.26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 970 0 1 {name=l53 lab=n}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=l54 lab=b0n}
@@ -154,3 +154,8 @@ C {devices/capa.sym} 4800 1000 0 0 {name=Cwn value=8f m=1 footprint=1206 device=
 C {devices/lab_pin.sym} 4800 970 0 1 {name=l83 lab=n}
 C {devices/lab_pin.sym} 4800 1030 0 1 {name=l84 lab=vss}
 T {estimate: node wiring and bank routing, 8 fF} 4970 975 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=Rd W=0.35 L=438.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1570 0 1 {name=l97 lab=p}
+C {devices/lab_pin.sym} 0 1630 0 1 {name=l98 lab=n}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l99 lab=vss}
+T {438 kohm across the node, trims the node 5 Q over the corners} 170 1575 0 0 0.16 0.16 {}
