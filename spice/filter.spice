@@ -2,8 +2,8 @@
 
 * One channel
 * Forward cells are crossed (+gm) and return cells straight (-gm), so every ladder
-* node follows node 1 in phase. In the pass band nodes 1 to 3 swing 0.5 to 0.76 times
-* the mixer node and nodes 4 and 5 about 1.0 (tt), because the gyrators to nodes 4 and 5
+* node follows node 1 in phase. At 50 MHz nodes 1 to 3 swing 0.57 to 0.81 times the
+* mixer node, node 4 0.92 and node 5 1.08 (tt), because the gyrators to nodes 4 and 5
 * are scaled up. The smaller inner swings keep the inner cells' distortion down.
 .subckt filter_channel inp inn outp outn fc4 fc3 fc2 fc1 fc0 settle vf vss
 xbias inp inn gp gn n5p n5n outp outn settle vf vss filter_bias
