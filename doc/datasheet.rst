@@ -1,7 +1,7 @@
 umbrx receiver front end
 ========================
 
-umbrx is a receiver front-end hard macro in SKY130 for the UWB radio of a wireless microcontroller. It takes the differential antenna signal in the 4.2 to 4.8 GHz low band, IEEE 802.15.4z channel 3, and delivers I and Q baseband out to 250 MHz into the 0.5 pF sampling capacitors of the ADCs, with at least 18 dB of conversion gain. A resistive-feedback cascode LNA drives one RF transconductor whose current is shared by the I and Q switching quads of a folded Gilbert mixer. The transconductor is a degenerated pair, which gives the chain an IIP3 near -10 dBm and keeps a -30 dBm WLAN blocker from desensitising it. Source followers buffer the mixer loads, a beta-multiplier bias feeds every block, and a 48 MHz sequencer powers the macro up in a fixed order and tells the ADC when it may sample.
+umbrx is a receiver front-end hard macro in SKY130 for the UWB radio of a wireless microcontroller. It takes the differential antenna signal in the 4.2 to 4.8 GHz low band, IEEE 802.15.4z channel 3, and delivers I and Q baseband out to 250 MHz into the 0.5 pF sampling capacitors of the ADCs, with at least 18 dB of conversion gain. A resistive-feedback cascode LNA drives one RF transconductor whose current is shared by the I and Q switching quads of a folded Gilbert mixer. The transconductor is a degenerated pair, which gives the chain an IIP3 of -8.7 dBm or better and keeps a -30 dBm WLAN blocker from desensitising it. Source followers buffer the mixer loads, a beta-multiplier bias feeds every block, and a 48 MHz sequencer powers the macro up in a fixed order and tells the ADC when it may sample.
 
 Block diagram
 -------------
@@ -152,12 +152,12 @@ You start the macro by raising wake. The sequencer raises en_bias 3 to 4 clock e
      - 12
      - clock cycles of the bias state before en_rf. It is written with cfg_write and sampled on entry to the bias state, so a write never changes a wait in progress.
 
-The chain settles within 1 % of its final branch currents and output common modes before ready rises, at every corner: the worst settling time after wake is 649.5 ns (ss_cold) against a ready time of 807 ns, a margin of 157 ns. These figures hold at the reset count of 12, the only count at which the chain's settling is simulated. The bias block's own supply current settles within 142 ns of en_bias at every corner (ss_cold, t_bias_s of the model bench), so a count below 7 starts the RF blocks on a bias that is still moving.
+The chain settles within 1 % of its final branch currents and output common modes before ready rises, at every corner: the worst settling time after wake is 648.5 ns (ss_cold) against a ready time of 807 ns, a margin of 158 ns. These figures hold at the reset count of 12, the only count at which the chain's settling is simulated. The bias block's own supply current settles within 84 ns of en_bias at every corner (ss_cold, t_bias_s of the model bench), so a count below 5 starts the RF blocks on a bias that is still moving.
 
 Electrical characteristics
 --------------------------
 
-Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless the table says otherwise. "Extracted core" means that run simulates the LNA core from the extraction of its layout and the bias, mixer and buffers from their schematics, with the load inductors, the F-node inductor, package and sources as lumped models. "Model" means the real-number model with the parameters that the model bench draws from block runs at the same corner. Min and max are over the five corners, and typ is tt. The corner of each extreme is in parentheses.
+Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-21, made by ``.ci/run`` in a clean clone of commit 2df22fa, unless the table says otherwise. "Extracted core" means that run simulates the LNA core from the extraction of its layout and the bias, mixer and buffers from their schematics, with the load inductors, the F-node inductor, package and sources as lumped models. "Model" means the real-number model with the parameters that the model bench draws from block runs at the same corner. Min and max are over the five corners, and typ is tt. The corner of each extreme is in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -171,172 +171,172 @@ Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-20 unless 
      - Unit
      - Source
    * - Conversion gain, 50 MHz IF
-     - lower of I and Q (chain_if50)
-     - 21.69 (ff_hot)
-     - 24.30
-     - 24.88 (ff_cold)
+     - lower of I and Q, referred to the differential voltage at the package input, between the 100 ohm source and the bondwires, not to the source's available voltage (chain_if50)
+     - 20.53 (ff_hot)
+     - 22.65
+     - 23.17 (ss_cold)
      - dB
      - extracted core
    * - Conversion gain, 250 MHz IF
-     - lower of I and Q (chain_if250)
-     - 20.74 (ff_hot)
-     - 22.94
-     - 23.80 (ff_cold)
+     - lower of I and Q, referred to the differential voltage at the package input, not to the source's available voltage (chain_if250)
+     - 19.74 (ff_hot)
+     - 21.45
+     - 21.92 (ff_cold)
      - dB
      - extracted core
    * - LNA gain, port to LNA output
      - least over 4.2 to 4.8 GHz, 1.2 nH (lna_match)
-     - 24.08 (ss_cold)
-     - 24.53
-     - 24.80 (ss_hot)
+     - 24.37 (ff_hot)
+     - 24.80
+     - 25.09 (ss_hot)
      - dB
      - extracted core
    * - LNA noise figure
      - worst over 4.2 to 4.8 GHz (lna_noise)
      - 2.23 (ff_cold)
-     - 3.37
+     - 3.38
      - 4.40 (ss_hot)
      - dB
      - extracted core
    * - Chain noise figure, double sideband, estimate
      - 50 MHz IF, .noise at frozen LO phases (chain_noise)
-     - 4.08 (ff_cold)
-     - 5.33
-     - 6.45 (ff_hot)
+     - 5.86 (ff_cold)
+     - 6.96
+     - 8.20 (ff_hot)
      - dB
      - extracted core
    * - S11
      - worst over 4.2 to 4.8 GHz and 1.08 to 1.32 nH (lna_match)
      -
-     - -11.11
-     - -8.32 (ff_cold)
+     - -10.50
+     - -7.85 (ff_cold)
      - dB
      - extracted core
    * - I/Q gain mismatch
      - 50 MHz IF, worst of 30 mismatch samples at tt (chain_if50)
      -
      -
-     - 0.12
+     - 0.10
      - dB
      - extracted core
    * - I/Q phase error
      - 50 MHz IF, worst of 30 mismatch samples at tt (chain_if50)
      -
      -
-     - 0.17
+     - 0.18
      - deg
      - extracted core
    * - IIP3, two tones
      - 50 and 60 MHz IF, -45 and -35 dBm per tone, available power of each tone, lower of I, Q and both levels (chain_two_tone)
-     - -11.73 (ss_cold)
-     - -9.91
-     - -8.89 (ff_hot)
+     - -8.73 (ss_hot)
+     - -6.07
+     - -4.79 (ff_hot)
      - dBm
      - extracted core
    * - IIP3, two tones
      - as above, from the compression run (model bench)
-     - -11.20 (ss_cold)
-     - -9.49
-     - -8.97 (ff_hot)
+     - -8.57 (ss_hot)
+     - -6.61
+     - -5.51 (ff_hot)
      - dBm
      - model
    * - Gain lost under a blocker
      - -30 dBm at 5192.8 or 5792.8 MHz, larger of I and Q, 50 MHz IF (blocker)
-     - 0.11 (ff_hot)
-     - 0.14
-     - 0.19 (ss_cold)
+     - 0.03 (ss_hot)
+     - 0.05
+     - 0.06 (ss_cold)
      - dB
      - extracted core
    * - Stability factor mu
      - least of both modes, 10 MHz to 20 GHz (lna_stability)
-     - 1.12 (ss_cold)
+     - 1.11 (ss_cold)
      - 1.14
      - 1.21 (ff_hot)
      -
      - extracted core
    * - Wake-up time
      - wake to every branch current and common mode within 1 % (wakeup)
-     - 469.5 (ff_hot)
-     - 538
-     - 649.5 (ss_cold)
+     - 484.5 (ff_cold)
+     - 537
+     - 648.5 (ss_cold)
      - ns
      - extracted core
    * - Margin of ready over wake-up
      - ready rises 807 ns after wake at every corner (wakeup)
-     - 157 (ss_cold)
-     - 269
-     - 337 (ff_hot)
+     - 158 (ss_cold)
+     - 270
+     - 322 (ff_cold)
      - ns
      - extracted core
    * - Active supply current
-     - LO running (supply_active), tt only
-     -
-     - 20.27
-     -
+     - LO running (supply_active; tt from the signoff run, the other corners from ``signoff sim`` runs of 2026-12-21 on the same commit)
+     - 12.16 (ss_cold)
+     - 18.81
+     - 32.38 (ff_hot)
      - mA
      - extracted core
    * - Active supply current
      - LO static (model bench, idd_active_a)
-     - 12.3 (ss_cold)
-     - 20.1
-     - 36.2 (ff_hot)
+     - 12.1 (ss_cold)
+     - 18.8
+     - 32.3 (ff_hot)
      - mA
      - extracted core
    * - Bias-state supply current
      - en_bias high, en_rf low (model bench, idd_bias_a)
-     - 0.42 (ss_cold)
-     - 0.64
-     - 1.06 (ff_hot)
+     - 0.45 (ss_cold)
+     - 0.62
+     - 0.95 (ff_hot)
      - mA
      - extracted core
    * - Power-down supply current
      - 1.98 V, 85 C, ff, larger of en_rf low and high with en_bias low (supply_pd)
      -
      -
-     - 0.25
+     - 0.24
      - uA
      - extracted core
    * - Output common mode
-     - en_rf high (supply_active, ``signoff sim`` at each corner)
-     - 1.07 (ss_cold)
-     - 1.10
-     - 1.25 (ff_hot)
+     - en_rf high (supply_active; tt from the signoff run, the other corners from ``signoff sim`` runs of 2026-12-21 on the same commit)
+     - 1.050 (ss_hot)
+     - 1.060
+     - 1.091 (ss_cold)
      - V
      - extracted core
    * - Model conversion gain error
      - larger of I and Q, 50 MHz IF (model bench)
-     - 0.02 (ff_hot)
-     - 0.05
-     - 0.05 (ff_cold)
+     - 0.05 (ss_hot)
+     - 0.06
+     - 0.11 (ff_hot)
      - dB
      - model against extracted core
    * - Model conversion gain error
      - larger of I and Q, 250 MHz IF (model bench)
-     - 0.12 (ss_cold)
-     - 0.19
-     - 0.19 (ff_hot)
+     - 0.08 (ff_cold)
+     - 0.20
+     - 0.27 (ss_cold)
      - dB
      - model against extracted core
    * - LNA core area
-     - lna_core.area_um2 of ``signoff run signoff/lna_core.toml``
+     - lna_core.area_um2 of ``signoff run signoff/lna_core.toml``, made by the same ``.ci/run``
      -
      - 13873
      -
      - um2
      - layout
 
-The active current is bounded at tt only. The constant-gm bias raises every branch current at the hot and fast corners, which is why the ff_hot current is nearly three times that of ss_cold. The noise figures leave out the gates' resistance, which neither the device models nor the extraction hold. It is about 2.6 ohm per side and adds about 0.14 dB at ss_hot (a lna_noise run with that resistor added).
+The active current is bounded at tt only. The LNA's constant-gm bias raises its current from 6.39 mA at ss_cold to 20.58 mA at ff_hot, which is most of why the ff_hot current is about 2.7 times that of ss_cold (supply_active at each corner). At tt the current splits into 0.44 mA of bias, 10.82 mA of LNA, 5.51 mA of mixer and 2.04 mA of buffers. The noise figures leave out the gates' resistance, which neither the device models nor the extraction hold. It is about 2.6 ohm per side and added about 0.14 dB at ss_hot in a lna_noise run with that resistor, made during the first design and not repeated on the current circuit. The double-sideband estimate misses its stretch goal of 8 dB at ff_hot, which gates nothing.
 
-The IIP3 holds from -45 to -30 dBm per tone within 0.3 dB at every corner (``make iip3``), so you can take the chain as cubic up to about -30 dBm per tone. Under a -30 dBm blocker each F node keeps at least 0.14 mA of switch current on the blocker's peaks (ss_cold, isw_min_ma of the blocker bench), so the quads never starve.
+The IIP3 is measured at -45 and -35 dBm per tone only; ``make iip3`` sweeps -50 to -30 dBm per tone, but has not been run on the current circuit. Under a -30 dBm blocker each F node keeps at least 0.25 mA of switch current on the blocker's peaks (ss_cold, isw_min_ma of the blocker bench), so the quads never starve.
 
-The mixer's F-node inductor is a lumped 8 nH model with a Q of 8 at 4.5 GHz and the estimated capacitance of a drawn spiral, 50 fF from each end to the substrate and 30 fF across. Every chain figure above includes that capacitance. No kit device stands behind the inductor. A differential spiral of that value on met5, 6 um wide with six turns, would need an outer diameter of about 190 um, or about 0.036 mm2 before its keep-out, by the modified Wheeler formula. That is two and a half times the LNA core. Without the inductor the conversion gain at tt is about 2.2 dB lower (a block run during design).
+The mixer's F-node inductor is a lumped 4.5 nH model with a Q of 8 at 4.5 GHz and the estimated capacitance of a drawn spiral, 50 fF from each end to the substrate and 30 fF across. Every chain figure above includes that capacitance. No kit device stands behind the inductor and no spiral is drawn for it yet, so its area is not in any figure of this datasheet.
 
 The sequencer meets timing with 1.389 ns of setup slack at the slow corner and 0.159 ns of hold slack at the fast corner, with a 5 % derate and no routing violation (flow bench, OpenROAD-flow-scripts on sky130hd).
 
 Typical curves
 --------------
 
-The curves are drawn by doc/plots.py (``make plots``) from ``signoff sim`` runs of the model, lna_noise and lna_match benches at every corner, which give the same figures as the signoff run.
+The curves are drawn by doc/plots.py from the model, lna_noise and lna_match benches at every corner. The pictures here were drawn from those benches' folders in the signoff run named under Electrical characteristics; ``make plots`` runs the same benches with ``signoff sim`` and draws them anew.
 
 .. image:: conversion_gain.png
 
@@ -348,12 +348,12 @@ LNA noise figure and S11 against frequency at each corner, extracted core, with 
 
 .. image:: wakeup_currents.png
 
-Supply current of each block after en_bias (20 ns) and en_rf (270 ns) at tt, with the LO static (the model bench's enable step on the extracted core). With the LO running, as in the wakeup bench, the chain settles within 1 % of its final values 538 ns after wake at tt.
+Supply current of each block after en_bias (20 ns) and en_rf (270 ns) at tt, with the LO static (the model bench's enable step on the extracted core). With the LO running, as in the wakeup bench, the chain settles within 1 % of its final values 537 ns after wake at tt.
 
 Simulation model
 ----------------
 
-model/umbrx_fe.sv is a real-number SystemVerilog model of the macro for top-level simulation in Icarus Verilog. It takes the RF port voltage as its complex envelope about the LO, en_bias and en_rf, and gives the differential I and Q baseband voltages and the supply current. The README lists its ports and parameters, shows an instantiation and tells you how to make the parameter file of each corner with ``make model-params``. Its conversion gain is within 0.19 dB of the transistors at both IFs at every corner, and its IIP3 within 0.53 dB of the transistors' two-tone figure (table above). Each instance draws its I/Q errors from its seed with the sigmas of the mixer's mismatch, and MISMATCH = 0 gives the nominal part. Its noise comes from the double-sideband estimate, and its IIP3 from a stepped-amplitude compression run, so treat both as estimates.
+model/umbrx_fe.sv is a real-number SystemVerilog model of the macro for top-level simulation in Icarus Verilog. It takes the RF port voltage as its complex envelope about the LO, en_bias and en_rf, and gives the differential I and Q baseband voltages and the supply current. The README lists its ports and parameters, shows an instantiation and tells you how to make the parameter file of each corner with ``make model-params``. Its conversion gain is within 0.27 dB of the transistors at both IFs at every corner, and its IIP3 within 0.72 dB of the transistors' two-tone figure (the README's model table, from the same signoff run). Each instance draws its I/Q errors from its seed with the sigmas of the mixer's mismatch, and MISMATCH = 0 gives the nominal part. Its noise comes from the double-sideband estimate, and its IIP3 from a stepped-amplitude compression run, so treat both as estimates.
 
 Layout
 ------
