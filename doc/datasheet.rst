@@ -325,7 +325,7 @@ Every figure comes from ``signoff run signoff/umbrx.toml`` of 2026-12-21, made b
      - um2
      - layout
 
-The active current is bounded at tt only. The LNA's constant-gm bias raises its current from 6.39 mA at ss_cold to 20.58 mA at ff_hot, which is most of why the ff_hot current is about 2.7 times that of ss_cold (supply_active at each corner). At tt the current splits into 0.44 mA of bias, 10.82 mA of LNA, 5.51 mA of mixer and 2.04 mA of buffers. The noise figures leave out the gates' resistance, which neither the device models nor the extraction hold. It is about 2.6 ohm per side and added about 0.14 dB at ss_hot in a lna_noise run with that resistor, made during the first design and not repeated on the current circuit. The double-sideband estimate misses its stretch goal of 8 dB at ff_hot, which gates nothing.
+The active current is bounded at tt only. The LNA's constant-gm bias raises its current from 6.39 mA at ss_cold to 20.58 mA at ff_hot, which is most of why the ff_hot current is about 2.7 times that of ss_cold (supply_active at each corner). The noise figures leave out the gates' resistance, which neither the device models nor the extraction hold. It is about 2.6 ohm per side and added about 0.14 dB at ss_hot in a lna_noise run with that resistor, made during the first design and not repeated on the current circuit. The double-sideband estimate misses the specification's stretch goal of 8 dB at ff_hot (8.20 dB), which gates nothing.
 
 The IIP3 is measured at -45 and -35 dBm per tone only; ``make iip3`` sweeps -50 to -30 dBm per tone, but has not been run on the current circuit. Under a -30 dBm blocker each F node keeps at least 0.25 mA of switch current on the blocker's peaks (ss_cold, isw_min_ma of the blocker bench), so the quads never starve.
 
@@ -353,7 +353,7 @@ Supply current of each block after en_bias (20 ns) and en_rf (270 ns) at tt, wit
 Simulation model
 ----------------
 
-model/umbrx_fe.sv is a real-number SystemVerilog model of the macro for top-level simulation in Icarus Verilog. It takes the RF port voltage as its complex envelope about the LO, en_bias and en_rf, and gives the differential I and Q baseband voltages and the supply current. The README lists its ports and parameters, shows an instantiation and tells you how to make the parameter file of each corner with ``make model-params``. Its conversion gain is within 0.27 dB of the transistors at both IFs at every corner, and its IIP3 within 0.72 dB of the transistors' two-tone figure (the README's model table, from the same signoff run). Each instance draws its I/Q errors from its seed with the sigmas of the mixer's mismatch, and MISMATCH = 0 gives the nominal part. Its noise comes from the double-sideband estimate, and its IIP3 from a stepped-amplitude compression run, so treat both as estimates.
+model/umbrx_fe.sv is a real-number SystemVerilog model of the macro for top-level simulation in Icarus Verilog. It takes the RF port voltage as its complex envelope about the LO, en_bias and en_rf, and gives the differential I and Q baseband voltages and the supply current. The README lists its ports and parameters, shows an instantiation and tells you how to make the parameter file of each corner with ``make model-params``. Its conversion gain is within 0.27 dB of the transistors at both IFs at every corner, and its IIP3 within 0.72 dB of the transistors' two-tone figure (table above). Each instance draws its I/Q errors from its seed with the sigmas of the mixer's mismatch, and MISMATCH = 0 gives the nominal part. Its noise comes from the double-sideband estimate, and its IIP3 from a stepped-amplitude compression run, so treat both as estimates.
 
 Layout
 ------
